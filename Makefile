@@ -1,0 +1,41 @@
+SIGNOFF ?= signoff
+CONFIG  := signoff/fourpath.toml
+JOBS    ?= $(shell nproc)
+WAKE    := build/signoff/fourpath.sim.wake/spec/wake/tt
+
+.PHONY: all build test run signoff logic-leakage clean
+
+all: build
+
+# TEST LOGIC FOR D_COSIM
+build: build/fp_testmode_cosim.vvp
+
+build/fp_testmode_cosim.vvp: rtl/fp_testmode.sv benches/fp_testmode_cosim.sv
+	mkdir -p build
+	iverilog -g2012 -o $@ $^
+
+test:
+	python3 -m pytest -q -p no:cacheprovider tests
+
+# WHOLE MODULATOR AT TT
+run: build
+	$(SIGNOFF) sim $(CONFIG) wake --corner tt
+	python3 scripts/bitstream.py $(WAKE)/bits.txt --vdd 1.8 --show 1500:128
+
+signoff: build
+	$(SIGNOFF) run $(CONFIG) -j $(JOBS)
+
+# TEST LOGIC LEAKAGE
+# The logic is outside the transistor runs, so its power-down leakage is taken from
+# the kit's fast, hot Liberty after a plain synthesis.
+FAST_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ff_100C_1v95.lib
+
+logic-leakage: build/fp_testmode_hd.v
+	LIBERTY=$(FAST_LIB) NETLIST=$< sta -no_init -exit scripts/logic_leakage.tcl
+
+build/fp_testmode_hd.v: rtl/fp_testmode.sv
+	mkdir -p build
+	yosys -q -p "read_slang $<; synth -top fp_testmode; dfflibmap -liberty $(FAST_LIB); abc -liberty $(FAST_LIB); opt_clean; write_verilog -noattr $@"
+
+clean:
+	rm -rf build

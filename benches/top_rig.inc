@@ -1,0 +1,49 @@
+* Pins of fp_top driven as on the board. Parameters: level (share of full scale),
+* ten (EN rising), test (0 or 1), rsrc (input source impedance).
+.param period=7.8125n
+
+* SUPPLY
+Vsup vdd_src 0 {vdd}
+Rsup vdd_src VDD 0.5
+
+* REFERENCE PAIR
+* Reference buffer output impedance and its board decoupling.
+Vrefp vref_p 0 0.9
+Rrefp vref_p VREFP 10
+Crefp VREFP 0 100n
+Vrefn vref_n 0 0.3
+Rrefn vref_n VREFN 10
+Crefn VREFN 0 100n
+
+* INPUT
+Vinp vin_p 0 {0.6 + 0.3*level}
+Rinp vin_p INP {rsrc}
+Vinn vin_n 0 {0.6 - 0.3*level}
+Rinn vin_n INN {rsrc}
+
+* CLOCK
+* 50 Ohm source, 100 ps edges, pad and bond estimate at the pin.
+Vclk clk_src 0 PULSE(0 {vdd} 0 100p 100p {period/2-100p} {period})
+Rclk clk_src CLK 50
+Cclk CLK 0 0.5p
+
+* CONTROL PINS
+Ven en_src 0 PULSE(0 {vdd} {ten} 1n 1n 1 2)
+Ren en_src EN 1k
+Vtest test_src 0 {test*vdd}
+Rtest test_src TEST 1k
+
+XDUT VDD 0 INP INN VREFP VREFN CLK EN TEST D0 D1 D2 D3 DOUT GCLK fp_top
+
+* OUTPUT LOADS
+CD0 D0 0 20f
+CD1 D1 0 20f
+CD2 D2 0 20f
+CD3 D3 0 20f
+CDOUT DOUT 0 20f
+CGCLK GCLK 0 20f
+
+.include ../cells/fp_top.spice
+.include ../cells/fp_core.spice
+.include ../cells/fp_int1.spice
+.include ../cells/fp_int2.spice

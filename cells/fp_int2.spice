@@ -1,0 +1,27 @@
+.subckt fp_int2 VDD VSS EN IB VCM INP INN VGP VGN OUTP OUTN
+Xota VDD VSS EN IB VCM VGP VGN OUTP OUTN fp_ota
+Xnetwork VDD VSS EN INP INN VGP VGN OUTP OUTN fp_int2_network
+.ends fp_int2
+
+.subckt fp_int2_network VDD VSS EN INP INN VGP VGN OUTP OUTN
+
+* ENABLE
+XMENP ENB EN VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMENN ENB EN VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.25 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* INPUT RESISTORS
+XR2P INP VGP VSS sky130_fd_pr__res_high_po w=1.41 l=140.8  ; 32.7 kOhm
+XR2N INN VGN VSS sky130_fd_pr__res_high_po w=1.41 l=140.8
+
+* INTEGRATING CAPS WITH SERIES ZERO
+XC2P VGP ZP sky130_fd_pr__cap_mim_m3_1 w=15.28 l=15.28  ; 0.476 pF
+XRZP ZP OUTN VSS sky130_fd_pr__res_high_po w=1.41 l=38.7  ; 9.2 kOhm
+XC2N VGN ZN sky130_fd_pr__cap_mim_m3_1 w=15.28 l=15.28
+XRZN ZN OUTP VSS sky130_fd_pr__res_high_po w=1.41 l=38.7
+
+* RESET
+XMRPN VGP ENB ZP VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRPP VGP EN ZP VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRNN VGN ENB ZN VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRNP VGN EN ZN VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends fp_int2_network

@@ -1,0 +1,70 @@
+.subckt fp_ota VDD VSS EN IB VCM INP INN OUTP OUTN
+Xcore VDD VSS EN IB VCM INP INN OUTP OUTN CMFB CMFB fp_ota_core
+.ends fp_ota
+
+* The common-mode control node leaves the core on two pins, CMO from the sense
+* amplifier and CMI to the sinks, so that a testbench can break that loop.
+.subckt fp_ota_core VDD VSS EN IB VCM INP INN OUTP OUTN CMO CMI
+
+* ENABLE
+XMENP ENB EN VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMENN ENB EN VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.25 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* BIAS
+* The diode switches sit at the sources, where the gate drive is the whole supply. Every
+* branch is then held off by a standard-Vt NMOS in power-down.
+XMBP IB IB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=10 L=1 ad=2.9 as=2.9 pd=20.58 ps=20.58  ; takes 10 uA from fp_bias, 1 uA/um
+XMBCL IB EN VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMBP1 BN1 IB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=10 L=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMBS1 BN1S EN VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=0.25 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMBN1 BN1 BN1 BN1S VSS sky130_fd_pr__nfet_01v8 W=7.4 L=4 ad=2.146 as=2.146 pd=15.38 ps=15.38
+XMBC1 BN1 ENB VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.25 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMBP2 BN2 IB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMBS2 BN2S EN VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=0.25 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMBN2 BN2 BN2 BN2R VSS sky130_fd_pr__nfet_01v8 W=3.33 L=0.5 ad=0.966 as=0.966 pd=7.24 ps=7.24  ; NMOS cascode density
+XRBN2 BN2R BN2S VSS sky130_fd_pr__res_high_po w=0.35 l=34  ; 0.23 V across the sinks
+XMBC2 BN2 ENB VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.25 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMBN3 BP2 BN1 BN1S VSS sky130_fd_pr__nfet_01v8 W=3.7 L=4 ad=1.073 as=1.073 pd=7.98 ps=7.98
+XMBP3 BP2 BP2 BP2R VDD sky130_fd_pr__pfet_01v8_lvt W=4.67 L=0.5 ad=1.354 as=1.354 pd=9.92 ps=9.92  ; PMOS cascode density
+XRBP2 VDD BP2R VSS sky130_fd_pr__res_high_po w=0.35 l=75  ; 0.4 V across the top sources
+XMBN4 BT BN1 BN1S VSS sky130_fd_pr__nfet_01v8 W=7.4 L=4 ad=2.146 as=2.146 pd=15.38 ps=15.38
+XMBP4 BT BT VDD VDD sky130_fd_pr__pfet_01v8_lvt W=15 L=4 ad=4.35 as=4.35 pd=30.58 ps=30.58  ; strong inversion, for low noise
+
+* INPUT PAIR
+XMTAIL TAIL IB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=60 L=1 nf=6 ad=17.4 as=17.4 pd=120.58 ps=120.58  ; 60 uA, bounded by the INT2 phase margin
+XMINP FOLDN INP TAIL TAIL sky130_fd_pr__pfet_01v8_lvt W=200 L=1 nf=20 ad=58.0 as=58.0 pd=400.58 ps=400.58  ; weak inversion keeps 0.2 V for the tail at ss_cold
+XMINN FOLDP INN TAIL TAIL sky130_fd_pr__pfet_01v8_lvt W=200 L=1 nf=20 ad=58.0 as=58.0 pd=400.58 ps=400.58
+
+* FOLDED CASCODE
+XMSFP FOLDP BN1 VSS VSS sky130_fd_pr__nfet_01v8 W=19.05 L=4 ad=5.524 as=5.524 pd=38.68 ps=38.68  ; 26 uA, saturated at 0.2 V
+XMSFN FOLDN BN1 VSS VSS sky130_fd_pr__nfet_01v8 W=19.05 L=4 ad=5.524 as=5.524 pd=38.68 ps=38.68
+XMSCP FOLDP CMI VSS VSS sky130_fd_pr__nfet_01v8 W=14.8 L=4 ad=4.292 as=4.292 pd=30.18 ps=30.18  ; 20 uA under common-mode control
+XMSCN FOLDN CMI VSS VSS sky130_fd_pr__nfet_01v8 W=14.8 L=4 ad=4.292 as=4.292 pd=30.18 ps=30.18
+XMNCP OUTP BN2 FOLDP VSS sky130_fd_pr__nfet_01v8 W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMNCN OUTN BN2 FOLDN VSS sky130_fd_pr__nfet_01v8 W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMPCP OUTP BP2 TOPP VDD sky130_fd_pr__pfet_01v8_lvt W=14 L=0.5 ad=4.06 as=4.06 pd=28.58 ps=28.58
+XMPCN OUTN BP2 TOPN VDD sky130_fd_pr__pfet_01v8_lvt W=14 L=0.5 ad=4.06 as=4.06 pd=28.58 ps=28.58
+XMTOPP TOPP BT VDD VDD sky130_fd_pr__pfet_01v8_lvt W=22.5 L=4 ad=6.525 as=6.525 pd=45.58 ps=45.58  ; 15 uA
+XMTOPN TOPN BT VDD VDD sky130_fd_pr__pfet_01v8_lvt W=22.5 L=4 ad=6.525 as=6.525 pd=45.58 ps=45.58
+
+* COMMON-MODE FEEDBACK
+* The output common mode is sensed on a resistor pair, so the sense pair sees 0.6 V
+* whatever the differential swing. A diode pair would run out of headroom at ss_cold.
+XRSP OUTP CMS VSS sky130_fd_pr__res_high_po w=0.35 l=2500  ; 2.5 MOhm, costs about 2 dB of gain
+XRSN OUTN CMS VSS sky130_fd_pr__res_high_po w=0.35 l=2500
+XCSP OUTP CMS sky130_fd_pr__cap_mim_m3_1 w=10.0 l=10  ; carries the sense above 100 kHz
+XCSN OUTN CMS sky130_fd_pr__cap_mim_m3_1 w=10.0 l=10
+XMCT CT IB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=40 L=1 ad=11.6 as=11.6 pd=80.58 ps=80.58  ; 40 uA
+XMCS CDUMP CMS CT CT sky130_fd_pr__pfet_01v8_lvt W=20 L=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMCR CMO VCM CT CT sky130_fd_pr__pfet_01v8_lvt W=20 L=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMCS1 CMOS EN VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=0.25 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMCD CMO CMO CMOS VSS sky130_fd_pr__nfet_01v8 W=14.8 L=4 ad=4.292 as=4.292 pd=30.18 ps=30.18  ; 1:1 to the controlled sinks
+XMCC CMO ENB VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.25 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMCS2 CDUMPS EN VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=0.25 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMCDD CDUMP CDUMP CDUMPS VSS sky130_fd_pr__nfet_01v8 W=14.8 L=4 ad=4.292 as=4.292 pd=30.18 ps=30.18
+
+CFOLDP FOLDP VSS 5f  ; wire estimate
+CFOLDN FOLDN VSS 5f  ; wire estimate
+COUTP OUTP VSS 5f  ; wire estimate
+COUTN OUTN VSS 5f  ; wire estimate
+.ends fp_ota_core
