@@ -3,7 +3,7 @@ CONFIG  := signoff/fourpath.toml
 JOBS    ?= $(shell nproc)
 WAKE    := build/signoff/fourpath.sim.wake/spec/wake/tt
 
-.PHONY: all build test run signoff logic-leakage clean
+.PHONY: all deps build test run signoff logic-leakage clean
 
 all: build
 
@@ -14,7 +14,10 @@ build/fp_testmode_cosim.vvp: rtl/fp_testmode.sv benches/fp_testmode_cosim.sv
 	mkdir -p build
 	iverilog -g2012 -o $@ $^
 
-test:
+deps:
+	python3 -c "import numpy, pytest" 2>/dev/null || python3 -m pip install -q numpy pytest
+
+test: deps
 	python3 -m pytest -q -p no:cacheprovider tests
 
 # WHOLE MODULATOR AT TT

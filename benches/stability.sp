@@ -2,16 +2,17 @@
 .include ../cells/fp_int1.spice
 .include ../cells/fp_int2.spice
 .include ../cells/fp_ota.spice
+.include ../cells/fp_ota1.spice
 
 * Each loop is broken by Tian's method. A series voltage source and a shunt current
 * source at the break are driven one at a time, and T = (Tv*Ti - 1)/(Tv + Ti + 2) is
 * exact for any loading at the break. The differential loops break between the feedback
 * network and the OTA gates (antiphase injection), the common-mode loops between the
 * sense amplifier output (CMO) and the sink gates (CMI) inside the OTA.
-* The integrators are built from their own network cells around fp_ota_core so that the
-* break sources can sit inside them. With every source at zero this is fp_int1 and
-* fp_int2 exactly (fp_ota ties CMO to CMI). No fp_ota instance is reached from this
-* deck, so its file is included here for fp_ota_core.
+* The integrators are built from their own network cells around fp_ota1_core and
+* fp_ota_core so that the break sources can sit inside them. With every source at zero
+* this is fp_int1 and fp_int2 exactly (fp_ota1 and fp_ota tie CMO to CMI). No OTA
+* instance is reached from this deck, so both OTA files are included here for the cores.
 * An integrator has no DC feedback of its own, so each virtual-ground pair is held
 * through a 1 GH choke at VCM plus half the output difference. This closes the
 * differential loop at DC only, leaves the common mode free as in the modulator, and is
@@ -30,7 +31,7 @@ XRINP VGP1 VCM 0 sky130_fd_pr__res_high_po w=2.85 l=174.3
 XRINN VGN1 VCM 0 sky130_fd_pr__res_high_po w=2.85 l=174.3
 XRD1P VGP1 VCM 0 sky130_fd_pr__res_high_po w=2.85 l=174.3
 XRD1N VGN1 VCM 0 sky130_fd_pr__res_high_po w=2.85 l=174.3
-Xota1 VDD 0 EN IB1 VCM GP1 GN1 OUTP1 OUTN1 CMO1 CMI1 fp_ota_core
+Xota1 VDD 0 EN IB1 VCM GP1 GN1 OUTP1 OUTN1 CMO1 CMI1 fp_ota1_core
 Xnet1 VDD 0 EN VGP1 VGN1 OUTP1 OUTN1 fp_int1_network
 Eh1p H1P VCM OUTN1 OUTP1 0.5
 Eh1n H1N VCM OUTP1 OUTN1 0.5

@@ -10,7 +10,7 @@ Vcm VCM 0 0.6
 Xbias VDD 0 EN IB1 IB2 fp_bias
 Vm1 IBO1 IB1 0
 Vm2 IBO2 IB2 0
-Xota1 VDD 0 EN IBO1 VCM VCM VCM OUTP1 OUTN1 fp_ota
+Xota1 VDD 0 EN IBO1 VCM VCM VCM OUTP1 OUTN1 fp_ota1
 Xota2 VDD 0 EN IBO2 VCM VCM VCM OUTP2 OUTN2 fp_ota
 CLP1 OUTP1 0 100f
 CLN1 OUTN1 0 100f

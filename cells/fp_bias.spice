@@ -13,8 +13,8 @@ XMN2 VBP VN VRS VSS sky130_fd_pr__nfet_01v8 W=80 L=2 nf=8 ad=23.2 as=23.2 pd=160
 XRS VRS VSS VSS sky130_fd_pr__res_high_po w=1.41 l=24  ; 5.8 kOhm, about 10 uA a branch at tt
 
 * OUTPUTS
-XMO1 IB1 VN VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=2 nf=2 ad=5.8 as=5.8 pd=40.58 ps=40.58  ; 1:1, sinks the OTA's bias diode current
-XMO2 IB2 VN VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=2 nf=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMO1 IB1 VN VSS VSS sky130_fd_pr__nfet_01v8 W=40 L=2 nf=4 ad=11.6 as=11.6 pd=80.58 ps=80.58  ; 2:1, OTA1 runs at twice the current of OTA2
+XMO2 IB2 VN VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=2 nf=2 ad=5.8 as=5.8 pd=40.58 ps=40.58  ; 1:1
 
 * START-UP
 * While SU is high MSUI pulls VBP toward VN. Once VN rises, MSUD pulls SU low and MSUI is off.

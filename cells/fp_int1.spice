@@ -1,5 +1,5 @@
 .subckt fp_int1 VDD VSS EN IB VCM VGP VGN OUTP OUTN
-Xota VDD VSS EN IB VCM VGP VGN OUTP OUTN fp_ota
+Xota VDD VSS EN IB VCM VGP VGN OUTP OUTN fp_ota1
 Xnetwork VDD VSS EN VGP VGN OUTP OUTN fp_int1_network
 .ends fp_int1
 
