@@ -36,7 +36,8 @@ yet and which part will cover it.
        decides too late.
      - blocker
      - lvt PMOS pair with inputs at 0.6 V. The comparator bench also runs at ss_cold.
-     - ``comparator`` at ss_hot (row) and ss_cold (crossing run, not yet recorded)
+     - ``comparator`` at ss_hot (row); the same bench at ss_cold gave 1.54 ns in a
+       ``signoff sim`` run during design (schematic)
    * - 4
      - RC moves to 1.33 of nominal at ss_hot and 0.79 at ff_hot, and SQNR falls to about
        65.7 dB at the extremes.
@@ -130,12 +131,14 @@ yet and which part will cover it.
      - RC is lowest at fast process and -40 C (about 0.71 of nominal), a point that none of
        the corners reaches, and SQNR may fall below 62 dB there.
      - major
-     - The model is to run at low R and C at -40 C with fast and slow transistors, and the
-       coefficients recentred if it misses.
+     - The kit's parameters give RC 0.73 of nominal at low R and C and -40 C. The model is to
+       run there with fast and slow transistors, and the coefficients recentred if it misses.
      - not yet built: the model
    * - R2-4
      - The SNDR budget counted path mismatch at one sigma; a two-sigma part misses 62 dB.
      - major
      - Rdac1 and Rin sized for 0.06% sigma each; window width to 2.3 ps sigma; a longer
        mismatch sweep of the model as a make target.
-     - ``fp_dacres`` sizes; width sigma and the model sweep not yet run
+     - ``fp_dacres`` and ``fp_input`` sizes (0.06% each from the kit's coefficients); a
+       10-seed mismatch run of ``phases`` at tt outside the sign-off gave 2.7 ps rms of
+       window width, still above 2.3 ps; the model sweep is not yet built

@@ -22,7 +22,59 @@ the direct path that this half-period delay needs.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from one run of `.ci/run` on a clean clone (`signoff run
+signoff/fourpath.toml` on 8 cores, 2026-12-23). Every block is simulated from its SPICE schematic
+with estimated wire loads; nothing is drawn or extracted yet. Worst values are over the corners that
+the row names, and over both mismatch samples where the row has them.
+
+| Row | Limit | Worst | Corners | Netlist |
+|---|---|---|---|---|
+| Ones in 128 bits after 1.5 us, +0.5 of full scale | 91 to 101 | 95 (95 to 96) | tt, ss_hot, ss_cold, ff_hot | schematic |
+| Same, after 500 ns (stretch) | 91 to 101 | 95 (95 to 96) | every corner | schematic |
+| Active power, 1.8 V, 27 C | at most 8 mW | 2.11 mW | tt | schematic |
+| Power-down current, clock running | at most 10 uA | 0.43 uA | ff_hot | schematic |
+| Ones-density error at -0.5, 0, +0.5, 192 bits | at most 3% of span | 1.56% | every corner, 2 samples | schematic core (the row wants the extracted core) |
+| Comparator clock to output, 1 mV | at most 2.5 ns | 1.61 ns | ss_hot | schematic (the row wants extraction) |
+| Test-mode count, d_cosim logic | 60 to 68 | 63 to 65 | every corner, 2 samples | schematic |
+| Window overlap at the switch gates | at most 0 ps | 0 ps | every corner | schematic |
+| Longest window gap | at most 10% of a window | 4.50% | every corner | schematic |
+| INT1, INT2 differential phase margin | at least 60 deg | 75.6 and 65.0 deg | every corner | schematic |
+| INT1, INT2 common-mode phase margin | at least 45 deg | 94.3 and 69.2 deg | every corner | schematic |
+| Bias start-up from zero current | at most 500 ns | 186 ns | every corner | schematic |
+| Test-gate on-resistance (project row) | at most 100 Ohm | 86 Ohm | every corner | schematic |
+| SNDR, -6 dBFS, 100 kHz, 1 MHz band | at least 62 dB | not built | | model |
+| Model against transistors, ones density | at most 2.5% | not built | tt | model |
+| Test-logic bench, reset test, flow | | not built | | |
+
+The test logic is outside the transistor runs. Its power-down leakage is 0.53 uA from the kit's
+sky130_fd_sc_hd ff_100C_1v95 Liberty after a plain synthesis (`make logic-leakage`, OpenSTA's
+`report_power`), so the whole part draws about 0.96 uA against 10 uA.
+
+No noise estimate of the modulator has been made yet. A `.noise` run of the open-loop fp_ota during
+design (schematic, outside the sign-off) gave 13 to 15 nV/rtHz from 1 to 10 MHz, against 8 nV/rtHz
+in the plan's budget.
+
+One whole-circuit run of 3.1 us (the density bench at tt) takes about 700 s of one core, and
+the whole `.ci/run` took 54 minutes on 8 cores (389 core-minutes in ngspice). On a
+machine with 2 cores the same run would exceed CI's 120 minutes, so later work must cut the cost of
+a whole-circuit run (device count of fp_phases and fp_fbswitch, time step) before more rows are added.
+
+What is not met or not built is listed, with its reason, in `signoff/pending`.
+
+## Design notes
+
+- The loop values follow the plan's coefficient table with RC centred at 1.05 of nominal: Rin =
+  Rdac1 = 20 kOhm, C1 = 1.657 pF, R2 = 32.7 kOhm, C2 = 0.476 pF in series with Rz = 9.2 kOhm,
+  Rdac2 = 76.5 kOhm. Rin and Rdac1 are 4.4 um wide for 0.06% sigma each.
+- No switch passes a reference level. Each leg is tied to VREFP or VREFN and steered at its
+  virtual-ground end, straight, crossed or parked at VCM, so no resistor end floats.
+- INT1 runs its own OTA, fp_ota1, at about twice the current of INT2's fp_ota. INT1 passes the whole
+  leg current through C1, while INT2's phase margin with Rz limits fp_ota's transconductance. In a
+  900 ns whole-circuit transient at tt during design (schematic), the virtual ground of INT1 still
+  moved about 50 mV in windows where input and feedback legs add.
+- The comparator clocks rise 4.45 to 4.77 ns before their windows open (phases bench at the four
+  corners during design, schematic), not half a period, because the window chain is longer than the clock chain. The model must take these
+  figures.
 
 ## Pins
 
