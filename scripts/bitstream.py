@@ -87,28 +87,25 @@ def applied_level(table, at):
     return vin / vref
 
 
-def bits_after(table, vdd, after, bits):
-    """The bits sampled from a delay after the enable edge on."""
-    time = column(table, "time")
-    start = enable_time(time, column(table, "en"), vdd) + after
-    return sample_bits(time, column(table, "clk"), column(table, "dout"), vdd, start, bits)
+def start_time(table, vdd, after):
+    return enable_time(column(table, "time"), column(table, "en"), vdd) + after
+
+
+def bits_from(table, vdd, start, bits):
+    """The bits sampled at the first rising clock edges from start on."""
+    return sample_bits(column(table, "time"), column(table, "clk"), column(table, "dout"), vdd, start, bits)
+
+
+def ones_after(table, vdd, after, bits):
+    return int(bits_from(table, vdd, start_time(table, vdd, after), bits).sum())
 
 
 def measure(table, vdd, after, bits):
     """Ones in the bits after a delay from the enable edge, and the density error in % of span."""
-    ones = int(bits_after(table, vdd, after, bits).sum())
-    start = enable_time(column(table, "time"), column(table, "en"), vdd) + after
-    level = applied_level(table, start)
-    ideal = (1 + level) / 2
+    start = start_time(table, vdd, after)
+    ones = int(bits_from(table, vdd, start, bits).sum())
+    ideal = (1 + applied_level(table, start)) / 2
     return ones, 100 * abs(ones / bits - ideal)
-
-
-def window(text):
-    try:
-        name, after_ns, bits = text.split(":")
-        return name, float(after_ns) * 1e-9, int(bits)
-    except ValueError:
-        raise argparse.ArgumentTypeError(f"{text!r} is not NAME:AFTER_NS:BITS") from None
 
 
 def span(text):
@@ -117,6 +114,14 @@ def span(text):
         return float(after_ns) * 1e-9, int(bits)
     except ValueError:
         raise argparse.ArgumentTypeError(f"{text!r} is not AFTER_NS:BITS") from None
+
+
+def window(text):
+    name, _, rest = text.partition(":")
+    try:
+        return (name, *span(rest))
+    except argparse.ArgumentTypeError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not NAME:AFTER_NS:BITS") from None
 
 
 def main(argv=None):
@@ -137,9 +142,9 @@ def main(argv=None):
     try:
         table = read_table(arguments.table)
         for name, after, bits in arguments.count:
-            print(f"{name} = {measure(table, arguments.vdd, after, bits)[0]}")
+            print(f"{name} = {ones_after(table, arguments.vdd, after, bits)}")
         for after, bits in arguments.show:
-            print("".join(map(str, bits_after(table, arguments.vdd, after, bits))))
+            print("".join(map(str, bits_from(table, arguments.vdd, start_time(table, arguments.vdd, after), bits))))
         for name, after, bits in arguments.error:
             ones, error = measure(table, arguments.vdd, after, bits)
             print(f"{name}_ones = {ones}")
