@@ -26,11 +26,10 @@ Vcm VCM 0 0.6
 Xbias VDD 0 EN IB1 IB2 fp_bias
 
 * INT1 AND ITS LOADS
-* Rin and Rdac1 far ends sit on AC ground at 0.6 V, so the DC point stays balanced.
-XRINP VGP1 VCM 0 sky130_fd_pr__res_high_po w=2.85 l=174.3
-XRINN VGN1 VCM 0 sky130_fd_pr__res_high_po w=2.85 l=174.3
-XRD1P VGP1 VCM 0 sky130_fd_pr__res_high_po w=2.85 l=174.3
-XRD1N VGN1 VCM 0 sky130_fd_pr__res_high_po w=2.85 l=174.3
+* The input path and one path's legs, with their far ends on AC ground at 0.6 V so
+* that the DC point stays balanced. The Rdac2 legs of the same cell load INT2.
+Xin VDD 0 EN 0 VCM VCM VCM VGP1 VGN1 fp_input
+Xdac 0 VCM VCM VGP1 VGN1 VGP2 VGN2 fp_dacres
 Xota1 VDD 0 EN IB1 VCM GP1 GN1 OUTP1 OUTN1 CMO1 CMI1 fp_ota1_core
 Xnet1 VDD 0 EN VGP1 VGN1 OUTP1 OUTN1 fp_int1_network
 Eh1p H1P VCM OUTN1 OUTP1 0.5
@@ -45,8 +44,6 @@ Vc1 CMI1 CMO1 dc 0 ac 0
 Ic1 0 CMI1 dc 0 ac 0
 
 * INT2 AND ITS LOADS
-XRD2P VGP2 VCM 0 sky130_fd_pr__res_high_po w=0.69 l=161.3
-XRD2N VGN2 VCM 0 sky130_fd_pr__res_high_po w=0.69 l=161.3
 Xota2 VDD 0 EN IB2 VCM GP2 GN2 OUTP2 OUTN2 CMO2 CMI2 fp_ota_core
 Xnet2 VDD 0 EN OUTP1 OUTN1 VGP2 VGN2 OUTP2 OUTN2 fp_int2_network
 Eh2p H2P VCM OUTN2 OUTP2 0.5

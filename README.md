@@ -25,7 +25,10 @@ the direct path that this half-period delay needs.
 Every figure below comes from one run of `.ci/run` on a clean clone (`signoff run
 signoff/fourpath.toml` on 8 cores, 2026-12-23). Every block is simulated from its SPICE schematic
 with estimated wire loads; nothing is drawn or extracted yet. Worst values are over the corners that
-the row names, and over both mismatch samples where the row has them.
+the row names, and over both mismatch samples where the row has them. The rows marked `signoff sim`
+come from `signoff sim` at the four corners after that run, once the stability and phases benches
+loaded the integrators and switches with the real fp_input and fp_dacres cells in place of copied
+resistor sizes.
 
 | Row | Limit | Worst | Corners | Netlist |
 |---|---|---|---|---|
@@ -37,9 +40,9 @@ the row names, and over both mismatch samples where the row has them.
 | Comparator clock to output, 1 mV | at most 2.5 ns | 1.61 ns | ss_hot | schematic (the row wants extraction) |
 | Test-mode count, d_cosim logic | 60 to 68 | 63 to 65 | every corner, 2 samples | schematic |
 | Window overlap at the switch gates | at most 0 ps | 0 ps | every corner | schematic |
-| Longest window gap | at most 10% of a window | 4.50% | every corner | schematic |
-| INT1, INT2 differential phase margin | at least 60 deg | 75.6 and 65.0 deg | every corner | schematic |
-| INT1, INT2 common-mode phase margin | at least 45 deg | 94.3 and 69.2 deg | every corner | schematic |
+| Longest window gap | at most 10% of a window | 4.50% | every corner | schematic, `signoff sim` |
+| INT1, INT2 differential phase margin | at least 60 deg | 77.1 and 65.0 deg | every corner | schematic, `signoff sim` |
+| INT1, INT2 common-mode phase margin | at least 45 deg | 90.5 and 68.9 deg | every corner | schematic, `signoff sim` |
 | Bias start-up from zero current | at most 500 ns | 186 ns | every corner | schematic |
 | Test-gate on-resistance (project row) | at most 100 Ohm | 86 Ohm | every corner | schematic |
 | SNDR, -6 dBFS, 100 kHz, 1 MHz band | at least 62 dB | not built | | model |
