@@ -2,8 +2,9 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/fourpath.toml
 JOBS    ?= $(shell nproc)
 WAKE    := build/signoff/fourpath.sim.wake/spec/wake/tt
+CORNER  ?= tt
 
-.PHONY: all deps build test run signoff logic-leakage clean
+.PHONY: all deps build test run sine signoff logic-leakage clean
 
 all: build
 
@@ -24,6 +25,12 @@ test: deps
 run: build
 	$(SIGNOFF) sim $(CONFIG) wake --corner tt
 	python3 scripts/bitstream.py $(WAKE)/bits.txt --vdd 1.8 --show 1500:128
+
+# SINE AT ONE CORNER
+# A -6 dBFS, 187.5 kHz tone scored over 1 MHz on the 2048 bits after 1.5 us. About
+# 17.6 us of the whole circuit, so it stays outside the sign-off.
+sine: build
+	$(SIGNOFF) sim $(CONFIG) sine --corner $(CORNER)
 
 signoff: build
 	$(SIGNOFF) run $(CONFIG) -j $(JOBS)

@@ -1,6 +1,9 @@
 * Pins of fp_top driven as on the board. Parameters: level (share of full scale),
-* ten (EN rising), test (0 or 1), rsrc (input source impedance).
+* ten (EN rising), test (0 or 1), rsrc (input source impedance). A deck that sets
+* swing (sine amplitude as a share of full scale) and tone after this file gets a
+* sine from EN rising on top of the level.
 .param period=7.8125n
+.param swing=0 tone=1meg
 
 * SUPPLY
 Vsup vdd_src 0 {vdd}
@@ -16,9 +19,9 @@ Rrefn vref_n VREFN 10
 Crefn VREFN 0 100n
 
 * INPUT
-Vinp vin_p 0 {0.6 + 0.3*level}
+Vinp vin_p 0 SIN({0.6 + 0.3*level} {0.3*swing} {tone} {ten})
 Rinp vin_p INP {rsrc}
-Vinn vin_n 0 {0.6 - 0.3*level}
+Vinn vin_n 0 SIN({0.6 - 0.3*level} {-0.3*swing} {tone} {ten})
 Rinn vin_n INN {rsrc}
 
 * CLOCK

@@ -19,6 +19,11 @@ def hundred_of_128(index):
     return int(index % 128 < 100)
 
 
+def square_tone(index):
+    """The sign of a sine of three cycles in 256 bits."""
+    return int(np.sin(2 * np.pi * 3 * index / 256) >= 0)
+
+
 def table(pattern, periods, vin_p=0.75, vin_n=0.45, enable=True):
     """Bit k is high from a quarter period before to a quarter period after rising clock
     edge k (counted from the first edge after the enable), and low otherwise."""
@@ -46,6 +51,7 @@ CASES = {
     "hundred_of_128.txt": table(hundred_of_128, 160),
     "negative_level.txt": table(three_of_four, 160, vin_p=0.45, vin_n=0.75),
     "no_enable.txt": table(three_of_four, 160, enable=False),
+    "square_tone.txt": table(square_tone, 270),
 }
 
 
