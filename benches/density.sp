@@ -3,7 +3,7 @@ density: ones density at a DC level
 .include top_rig.inc
 
 .save v(CLK) v(EN) v(DOUT) v(vin_p) v(vin_n) v(vref_p) v(vref_n) i(Vsup)
-.tran 100p {ten + 1.5u + 194*period}
+.tran 100p {ten + 1.5u + 194*period} 0 1n
 
 * SUPPLY CURRENT
 * An analog figure beside the count, so that mismatch samples can be told apart.

@@ -3,10 +3,15 @@ powerdown: supply current with EN low and the clock running
 .include top_rig.inc
 
 .save i(Vsup)
-.tran 100p 300n
+.tran 100p 1.5u 0 1n
 
-* Leave 100 ns for the start-up transient of the bench's own node charging.
-.meas tran idd_avg avg i(Vsup) from=100n to=300n
+* SETTLED CURRENT
+* The supply draws about 0.9 mA at the bench's operating point and settles to the
+* leakage over several hundred ns. The figure is taken from 1 us on, and the 0.5 us
+* before it is printed beside it to show any drift left.
+.meas tran idd_early avg i(Vsup) from=0.5u to=1.0u
+.meas tran idd_avg avg i(Vsup) from=1.0u to=1.5u
+.meas tran idd_early_ua param='-idd_early*1e6'
 .meas tran idd_ua param='-idd_avg*1e6'
 
 .end

@@ -4,7 +4,7 @@ sine: -6 dBFS tone from EN rising, for SNDR over 1 MHz
 .param swing=0.5 tone=187.5k
 
 .save v(CLK) v(EN) v(DOUT) v(vin_p) v(vin_n) v(vref_p) v(vref_n)
-.tran 100p {ten + 1.5u + 2050*period}
+.tran 100p {ten + 1.5u + 2050*period} 0 1n
 
 * One run only: in batch mode ngspice would simulate the deck a second time
 * after the control section, so it ends with quit.

@@ -17,7 +17,7 @@ Aout [tdone_d tpass_d tc7_d tc6_d tc5_d tc4_d tc3_d tc2_d tc1_d tc0_d] [tdone tp
 * ngspice lowers trtol to 1 for XSPICE devices, which halves the time step of the
 * whole analog circuit. Keep the value of the other whole-circuit benches.
 .options xtrtol=7
-.tran 100p 2.7u
+.tran 100p 2.7u 0 1n
 
 * INTEGRATOR OFFSET
 * An analog figure beside the count, so that mismatch samples can be told apart.

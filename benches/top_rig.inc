@@ -5,6 +5,12 @@
 .param period=7.8125n
 .param swing=0 tone=1meg
 
+* SIMULATION
+* KLU factors this matrix faster than Sparse. Each deck gives .tran a largest step
+* of 1 ns, because by default the 100 ps print step caps it, which holds the step
+* down between the bursts of edges that follow each master clock edge.
+.options klu
+
 * SUPPLY
 Vsup vdd_src 0 {vdd}
 Rsup vdd_src VDD 0.5

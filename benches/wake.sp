@@ -4,7 +4,7 @@ wake: +0.5 of full scale from EN rising
 
 .save v(CLK) v(EN) v(DOUT) v(vin_p) v(vin_n) v(vref_p) v(vref_n) i(Vsup)
 .save v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n)
-.tran 100p {ten + 1.5u + 130*period}
+.tran 100p {ten + 1.5u + 130*period} 0 1n
 
 * POWER OVER THE COUNTED BITS
 .meas tran idd_avg avg i(Vsup) from={ten + 1.5u} to={ten + 1.5u + 128*period}
