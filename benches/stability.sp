@@ -23,13 +23,14 @@ Vdd VDD 0 {vdd}
 Ven ENS 0 {vdd}
 Ren ENS EN 1k
 Vcm VCM 0 0.6
+Vrefp REFPS 0 0.9
+Rrefp REFPS VREFP 10
+Vrefn REFNS 0 0.3
+Rrefn REFNS VREFN 10
 Xbias VDD 0 EN IB1 IB2 fp_bias
 
-* INT1 AND ITS LOADS
-* The input path and one path's legs, with their far ends on AC ground at 0.6 V so
-* that the DC point stays balanced. The Rdac2 legs of the same cell load INT2.
+* INT1 AND ITS INPUT PATH
 Xin VDD 0 EN 0 VCM VCM VCM VGP1 VGN1 fp_input
-Xdac 0 VCM VCM VGP1 VGN1 VGP2 VGN2 fp_dacres
 Xota1 VDD 0 EN IB1 VCM GP1 GN1 OUTP1 OUTN1 CMO1 CMI1 fp_ota1_core
 Xnet1 VDD 0 EN VGP1 VGN1 OUTP1 OUTN1 fp_int1_network
 Eh1p H1P VCM OUTN1 OUTP1 0.5
@@ -42,8 +43,10 @@ Idp1 0 GP1 dc 0 ac 0
 Idn1 GN1 0 dc 0 ac 0
 Vc1 CMI1 CMO1 dc 0 ac 0
 Ic1 0 CMI1 dc 0 ac 0
+CWO1P OUTP1 0 10f  ; fp_top wire estimate
+CWO1N OUTN1 0 10f
 
-* INT2 AND ITS LOADS
+* INT2
 Xota2 VDD 0 EN IB2 VCM GP2 GN2 OUTP2 OUTN2 CMO2 CMI2 fp_ota_core
 Xnet2 VDD 0 EN OUTP1 OUTN1 VGP2 VGN2 OUTP2 OUTN2 fp_int2_network
 Eh2p H2P VCM OUTN2 OUTP2 0.5
@@ -56,6 +59,26 @@ Idp2 0 GP2 dc 0 ac 0
 Idn2 GN2 0 dc 0 ac 0
 Vc2 CMI2 CMO2 dc 0 ac 0
 Ic2 0 CMI2 dc 0 ac 0
+
+* FEEDBACK PATHS
+* Path 0 is steered straight and paths 1 to 3 are parked, so each virtual ground
+* carries one path's legs and the off gates of all four slices.
+Vwon WONS 0 {vdd}
+Rwon WONS W0 50
+Vwoff WOFFS 0 0
+Rwoff WOFFS WOFF 50
+Vbitlow BITLOW 0 0
+Vbithigh BITHIGH 0 {vdd}
+Xsw0 VDD 0 EN W0 BITLOW BITHIGH VCM L1P0 L1N0 L2P0 L2N0 VGP1 VGN1 VGP2 VGN2 fp_fbswitch
+Xdac0 0 VREFP VREFN L1P0 L1N0 L2P0 L2N0 fp_dacres
+Xsw1 VDD 0 EN WOFF BITLOW BITHIGH VCM L1P1 L1N1 L2P1 L2N1 VGP1 VGN1 VGP2 VGN2 fp_fbswitch
+Xdac1 0 VREFP VREFN L1P1 L1N1 L2P1 L2N1 fp_dacres
+Xsw2 VDD 0 EN WOFF BITLOW BITHIGH VCM L1P2 L1N2 L2P2 L2N2 VGP1 VGN1 VGP2 VGN2 fp_fbswitch
+Xdac2 0 VREFP VREFN L1P2 L1N2 L2P2 L2N2 fp_dacres
+Xsw3 VDD 0 EN WOFF BITLOW BITHIGH VCM L1P3 L1N3 L2P3 L2N3 VGP1 VGN1 VGP2 VGN2 fp_fbswitch
+Xdac3 0 VREFP VREFN L1P3 L1N3 L2P3 L2N3 fp_dacres
+CWW0 W0 0 15f  ; fp_top wire estimate
+CWWOFF WOFF 0 45f
 
 * COMPARATOR INPUTS
 * One comparator is held in evaluation and three in reset, as in the modulator where at
@@ -76,6 +99,14 @@ CQ2 Q2 0 20f
 CQB2 QB2 0 20f
 CQ3 Q3 0 20f
 CQB3 QB3 0 20f
+
+* FP_CORE WIRE ESTIMATES
+CWG1P VGP1 0 20f
+CWG1N VGN1 0 20f
+CWG2P VGP2 0 20f
+CWG2N VGN2 0 20f
+CWINP OUTP2 0 12f
+CWINN OUTN2 0 12f
 
 .control
 set num_threads=1
