@@ -13,55 +13,63 @@ XMENN ENB EN VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.25 ad=0.145 as=0.145 pd=1
 * BIAS
 * The diode switches sit at the sources, where the gate drive is the whole supply. Every
 * branch is then held off by a standard-Vt NMOS in power-down.
-XMBP IB IB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=10 L=1 ad=2.9 as=2.9 pd=20.58 ps=20.58  ; takes 10 uA from fp_bias, 1 uA/um
+XMBP IB IB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=10 L=1 ad=2.9 as=2.9 pd=20.58 ps=20.58  ; takes 10 uA from fp_bias, 10 um fingers for every copy
 XMBCL IB EN VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMBP1 BN1 IB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=10 L=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMBP1 BN1 IB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=1 nf=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XMBS1 BN1S EN VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=0.25 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMBN1 BN1 BN1 BN1S VSS sky130_fd_pr__nfet_01v8 W=7.4 L=4 ad=2.146 as=2.146 pd=15.38 ps=15.38
+XMBN1C BN1 BN2 BN1X VSS sky130_fd_pr__nfet_01v8 W=6 L=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58  ; puts the reference sink at the folding-node voltage
+XMBN1 BN1X BN1 BN1S VSS sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; 10 uA per 4 um finger, as in every sink
 XMBC1 BN1 ENB VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.25 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMBP2 BN2 IB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMBP2 BN2 IB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=10 L=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMBS2 BN2S EN VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=0.25 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMBN2 BN2 BN2 BN2R VSS sky130_fd_pr__nfet_01v8 W=3.33 L=0.5 ad=0.966 as=0.966 pd=7.24 ps=7.24  ; NMOS cascode density
-XRBN2 BN2R BN2S VSS sky130_fd_pr__res_high_po w=0.35 l=34  ; 0.23 V across the sinks
+XMBN2 BN2 BN2 BN2R VSS sky130_fd_pr__nfet_01v8 W=3 L=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58  ; NMOS cascode density
+XRBN2 BN2R BN2S VSS sky130_fd_pr__res_high_po w=0.35 l=16  ; 0.25 V across the sinks at tt
 XMBC2 BN2 ENB VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.25 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMBN3 BP2 BN1 BN1S VSS sky130_fd_pr__nfet_01v8 W=3.7 L=4 ad=1.073 as=1.073 pd=7.98 ps=7.98
-XMBP3 BP2 BP2 BP2R VDD sky130_fd_pr__pfet_01v8_lvt W=4.67 L=0.5 ad=1.354 as=1.354 pd=9.92 ps=9.92  ; PMOS cascode density
-XRBP2 VDD BP2R VSS sky130_fd_pr__res_high_po w=0.35 l=75  ; 0.4 V across the top sources
-XMBN4 BT BN1 BN1S VSS sky130_fd_pr__nfet_01v8 W=7.4 L=4 ad=2.146 as=2.146 pd=15.38 ps=15.38
-XMBP4 BT BT VDD VDD sky130_fd_pr__pfet_01v8_lvt W=15 L=4 ad=4.35 as=4.35 pd=30.58 ps=30.58  ; strong inversion, for low noise
+XMBN3 BP2 BN1 BN1S VSS sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMBP3 BP2 BP2 BP2R VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; PMOS cascode density
+XRBP2 VDD BP2R VSS sky130_fd_pr__res_high_po w=0.35 l=16  ; about 0.5 V across the top sources
+XMBN4 BT1 BN1 BN1S VSS sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMBN4C BT BN2 BT1 VSS sky130_fd_pr__nfet_01v8 W=6 L=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58  ; same drain voltage as the sinks
+XMBP4C BT BP2 BTX VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; same drain voltage as the top sources
+XMBP4 BTX BT VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=1 nf=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMBTCL BT EN VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; holds the top sources off
 
 * INPUT PAIR
-XMTAIL TAIL IB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=60 L=1 nf=6 ad=17.4 as=17.4 pd=120.58 ps=120.58  ; 60 uA, bounded by the INT2 phase margin
-XMINP FOLDN INP TAIL TAIL sky130_fd_pr__pfet_01v8_lvt W=200 L=1 nf=20 ad=58.0 as=58.0 pd=400.58 ps=400.58  ; weak inversion keeps 0.2 V for the tail at ss_cold
-XMINN FOLDP INN TAIL TAIL sky130_fd_pr__pfet_01v8_lvt W=200 L=1 nf=20 ad=58.0 as=58.0 pd=400.58 ps=400.58
+* INT2's noise is shaped by INT1, so the pair is sized for gm against its gate capacitance,
+* not for noise or offset.
+XMTAIL TAIL IB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=600 L=1 nf=60 ad=174.0 as=174.0 pd=1200.58 ps=1200.58  ; 600 uA, sets gm for the direct path
+XMINP FOLDN INP TAIL TAIL sky130_fd_pr__pfet_01v8_lvt W=200 L=0.35 nf=10 ad=58.0 as=58.0 pd=400.58 ps=400.58  ; shortest lvt, about 0.25 pF on each virtual ground
+XMINN FOLDP INN TAIL TAIL sky130_fd_pr__pfet_01v8_lvt W=200 L=0.35 nf=10 ad=58.0 as=58.0 pd=400.58 ps=400.58
 
 * FOLDED CASCODE
-XMSFP FOLDP BN1 VSS VSS sky130_fd_pr__nfet_01v8 W=19.05 L=4 ad=5.524 as=5.524 pd=38.68 ps=38.68  ; 26 uA, saturated at 0.2 V
-XMSFN FOLDN BN1 VSS VSS sky130_fd_pr__nfet_01v8 W=19.05 L=4 ad=5.524 as=5.524 pd=38.68 ps=38.68
-XMSCP FOLDP CMI VSS VSS sky130_fd_pr__nfet_01v8 W=14.8 L=4 ad=4.292 as=4.292 pd=30.18 ps=30.18  ; 20 uA under common-mode control
-XMSCN FOLDN CMI VSS VSS sky130_fd_pr__nfet_01v8 W=14.8 L=4 ad=4.292 as=4.292 pd=30.18 ps=30.18
-XMNCP OUTP BN2 FOLDP VSS sky130_fd_pr__nfet_01v8 W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMNCN OUTN BN2 FOLDN VSS sky130_fd_pr__nfet_01v8 W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMPCP OUTP BP2 TOPP VDD sky130_fd_pr__pfet_01v8_lvt W=14 L=0.5 ad=4.06 as=4.06 pd=28.58 ps=28.58
-XMPCN OUTN BP2 TOPN VDD sky130_fd_pr__pfet_01v8_lvt W=14 L=0.5 ad=4.06 as=4.06 pd=28.58 ps=28.58
-XMTOPP TOPP BT VDD VDD sky130_fd_pr__pfet_01v8_lvt W=22.5 L=4 ad=6.525 as=6.525 pd=45.58 ps=45.58  ; 15 uA
-XMTOPN TOPN BT VDD VDD sky130_fd_pr__pfet_01v8_lvt W=22.5 L=4 ad=6.525 as=6.525 pd=45.58 ps=45.58
+* The sinks and the top sources are copied from references whose drains sit at the same
+* voltage, because at L = 0.5 um the copies would otherwise be off by up to a quarter.
+XMSFP FOLDP BN1 VSS VSS sky130_fd_pr__nfet_01v8 W=108 L=0.5 nf=27 ad=31.32 as=31.32 pd=216.58 ps=216.58  ; 270 uA, low density for the output swing
+XMSFN FOLDN BN1 VSS VSS sky130_fd_pr__nfet_01v8 W=108 L=0.5 nf=27 ad=31.32 as=31.32 pd=216.58 ps=216.58
+XMSCP FOLDP CMI VSS VSS sky130_fd_pr__nfet_01v8 W=72 L=0.5 nf=18 ad=20.88 as=20.88 pd=144.58 ps=144.58  ; 180 uA under common-mode control
+XMSCN FOLDN CMI VSS VSS sky130_fd_pr__nfet_01v8 W=72 L=0.5 nf=18 ad=20.88 as=20.88 pd=144.58 ps=144.58
+XMNCP OUTP BN2 FOLDP VSS sky130_fd_pr__nfet_01v8 W=60 L=0.35 nf=12 ad=17.4 as=17.4 pd=120.58 ps=120.58  ; short, for the folding-node pole
+XMNCN OUTN BN2 FOLDN VSS sky130_fd_pr__nfet_01v8 W=60 L=0.35 nf=12 ad=17.4 as=17.4 pd=120.58 ps=120.58
+XMPCP OUTP BP2 TOPP VDD sky130_fd_pr__pfet_01v8_lvt W=60 L=0.5 nf=6 ad=17.4 as=17.4 pd=120.58 ps=120.58
+XMPCN OUTN BP2 TOPN VDD sky130_fd_pr__pfet_01v8_lvt W=60 L=0.5 nf=6 ad=17.4 as=17.4 pd=120.58 ps=120.58
+XMTOPP TOPP BT VDD VDD sky130_fd_pr__pfet_01v8 W=120 L=1 nf=15 ad=34.8 as=34.8 pd=240.58 ps=240.58  ; 150 uA, standard Vt to hold the output branch off
+XMTOPN TOPN BT VDD VDD sky130_fd_pr__pfet_01v8 W=120 L=1 nf=15 ad=34.8 as=34.8 pd=240.58 ps=240.58
 
 * COMMON-MODE FEEDBACK
 * The output common mode is sensed on a resistor pair, so the sense pair sees 0.6 V
 * whatever the differential swing. A diode pair would run out of headroom at ss_cold.
-XRSP OUTP CMS VSS sky130_fd_pr__res_high_po w=0.35 l=2500  ; 2.5 MOhm, costs about 2 dB of gain
-XRSN OUTN CMS VSS sky130_fd_pr__res_high_po w=0.35 l=2500
-XCSP OUTP CMS sky130_fd_pr__cap_mim_m3_1 w=10.0 l=10  ; carries the sense above 100 kHz
-XCSN OUTN CMS sky130_fd_pr__cap_mim_m3_1 w=10.0 l=10
-XMCT CT IB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=40 L=1 ad=11.6 as=11.6 pd=80.58 ps=80.58  ; 40 uA
-XMCS CDUMP CMS CT CT sky130_fd_pr__pfet_01v8_lvt W=20 L=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMCR CMO VCM CT CT sky130_fd_pr__pfet_01v8_lvt W=20 L=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XRSP OUTP CMS VSS sky130_fd_pr__res_high_po w=0.35 l=1000  ; 1 MOhm, its end capacitance loads the output
+XRSN OUTN CMS VSS sky130_fd_pr__res_high_po w=0.35 l=1000
+XCSP OUTP CMS sky130_fd_pr__cap_mim_m3_1 w=4 l=4  ; carries the sense above a few MHz
+XCSN OUTN CMS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XMCT CT IB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=120 L=1 nf=12 ad=34.8 as=34.8 pd=240.58 ps=240.58  ; 120 uA
+XMCS CDUMP CMS CT CT sky130_fd_pr__pfet_01v8_lvt W=80 L=0.5 nf=8 ad=23.2 as=23.2 pd=160.58 ps=160.58
+XMCR CMO VCM CT CT sky130_fd_pr__pfet_01v8_lvt W=80 L=0.5 nf=8 ad=23.2 as=23.2 pd=160.58 ps=160.58
 XMCS1 CMOS EN VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=0.25 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMCD CMO CMO CMOS VSS sky130_fd_pr__nfet_01v8 W=14.8 L=4 ad=4.292 as=4.292 pd=30.18 ps=30.18  ; 1:1 to the controlled sinks
+XMCD CMO CMO CMOS VSS sky130_fd_pr__nfet_01v8 W=24 L=0.5 nf=6 ad=6.96 as=6.96 pd=48.58 ps=48.58  ; 1:3 to the controlled sinks
 XMCC CMO ENB VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.25 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMCS2 CDUMPS EN VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=0.25 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMCDD CDUMP CDUMP CDUMPS VSS sky130_fd_pr__nfet_01v8 W=14.8 L=4 ad=4.292 as=4.292 pd=30.18 ps=30.18
+XMCDD CDUMP CDUMP CDUMPS VSS sky130_fd_pr__nfet_01v8 W=24 L=0.5 nf=6 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
 CFOLDP FOLDP VSS 5f  ; wire estimate
 CFOLDN FOLDN VSS 5f  ; wire estimate
