@@ -62,7 +62,7 @@ CWWOFF WOFF 0 45f
 
 * COMPARATORS
 * Comparator 0 holds its decision with its clock high, the other three are in reset.
-* Each Q and QB carries its slice, the DOUT mux and the D pin, about 20 fF.
+* Each Q and QB carries about 20 fF in place of its slice, the DOUT mux and the D pin.
 Vckh ckhsrc 0 {vdd}
 Rckh ckhsrc CKH 50
 Vckl cklsrc 0 0
