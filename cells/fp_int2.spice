@@ -17,10 +17,10 @@ XR2N INN VGN VSS sky130_fd_pr__res_high_po w=1.41 l=140.8
 * Cz across Rz cancels most of the pole that Rz makes with the virtual-ground capacitance,
 * which would otherwise take most of the phase margin of a loop crossing near 300 MHz. It
 * delays the Rz term by Rz x Cz (0.8 ns at tt), well inside the 3 ns before the next sample.
-XC2P VGP ZP sky130_fd_pr__cap_mim_m3_1 w=15.28 l=15.28  ; 0.476 pF
+XC2P VGP ZP sky130_fd_pr__cap_mim_m3_1 w=16.52 l=16.52  ; 0.556 pF, RC centred at 0.9 as C1
 XRZP ZP OUTN VSS sky130_fd_pr__res_high_po w=1.41 l=38.7  ; 9.2 kOhm
 XCZP ZP OUTN sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5  ; 85 fF
-XC2N VGN ZN sky130_fd_pr__cap_mim_m3_1 w=15.28 l=15.28
+XC2N VGN ZN sky130_fd_pr__cap_mim_m3_1 w=16.52 l=16.52
 XRZN ZN OUTP VSS sky130_fd_pr__res_high_po w=1.41 l=38.7
 XCZN ZN OUTP sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
 
