@@ -10,11 +10,15 @@ Ren ensrc en 1k
 
 * CLOCK
 * Rising CK edges at about 0.2 ns + n x 7.8125 ns. The source drives the
-* phase generator's last two stages (its gate and CK driver) through 50 ohm.
+* phase generator's last two stages through 50 ohm: the lateb gate, loaded by
+* all four clock gates, and one clock gate whose phase input is selected.
 Vclock clocksrc 0 pulse(0 {vdd} 0.05n 100p 100p 3.80625n 7.8125n)
 Rclock clocksrc clock 50
-Xclockgate clock clockb vdd 0 comparator_bench_inv wn=1 wp=0.5
-Xclockdrive clockb ck vdd 0 comparator_bench_inv wn=1 wp=3
+Xclocklate clock vdd lateb vdd 0 comparator_bench_clock_nand2
+Xclockdrive 0 lateb ck vdd 0 comparator_bench_nor2
+Xclockidle1 vdd lateb idle1 vdd 0 comparator_bench_nor2
+Xclockidle2 vdd lateb idle2 vdd 0 comparator_bench_nor2
+Xclockidle3 vdd lateb idle3 vdd 0 comparator_bench_nor2
 Cck ck 0 5f   $ wire estimate
 
 * INPUTS
@@ -63,6 +67,20 @@ Xnb mid b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=
 Xpa y a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xpb y b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends comparator_bench_nand2
+
+.subckt comparator_bench_clock_nand2 a b y vdd vss
+Xna y a mid vss sky130_fd_pr__nfet_01v8 w=6 l=0.25 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xnb mid b vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.25 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xpa y a vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.25 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xpb y b vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.25 ad=1.74 as=1.74 pd=12.58 ps=12.58
+.ends comparator_bench_clock_nand2
+
+.subckt comparator_bench_nor2 a b y vdd vss
+Xna y a vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.25 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xnb y b vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.25 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xpa mid a vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.25 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xpb y b mid vdd sky130_fd_pr__pfet_01v8 w=6 l=0.25 ad=1.74 as=1.74 pd=12.58 ps=12.58
+.ends comparator_bench_nor2
 
 .subckt comparator_bench_inv a y vdd vss wn=1 wp=1
 Xn y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.25 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
