@@ -106,6 +106,7 @@ let threshold = supply/2
 * once the counter runs and every comparator holds a bit. Entry 4*round + k
 * belongs to window k.
 let start = 40n
+let period = 7.8125n
 let opening = vector(8)
 let closing = vector(8)
 let following = vector(8)
@@ -163,7 +164,7 @@ while round lt 2
       meas tran clockfall when v(clk)=$&threshold fall=1 td=$&from
       meas tran fall when v(ck$&k)=$&threshold fall=1 td=$&rise
       let from = fall + 1n
-      let until = fall + 7.8125n
+      let until = fall + period
       meas tran again max v(ck$&k) from=$&from to=$&until
       let ckedge[i] = clockfall
       let ckfall[i] = fall
@@ -209,7 +210,7 @@ else
   let lead1_ps = 0.5e12*(lead[1] + lead[5])
   let lead2_ps = 0.5e12*(lead[2] + lead[6])
   let lead3_ps = 0.5e12*(lead[3] + lead[7])
-  let lead_error_ps = vecmax(abs(1e12*lead - 3906.25))
+  let lead_error_ps = 1e12*vecmax(abs(lead - period/2))
   let ck_lead_ps = 1e12*vecmin(lead)
   let ck_high_ps = 1e12*vecmin(ckfall - ckrise)
   let ck_repeats = 0

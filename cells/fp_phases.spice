@@ -148,9 +148,9 @@ Xlate late6 EN lateb VDD VSS fp_phases_nand2 wn=6 wp=6   $ four clock gates
 
 * COMPARATOR CLOCKS
 * CKk is high from the falling edge before window k to the rising edge that
-* opens it, both through the delay above. The decoder has settled about two
-* gate delays before lateb falls, which keeps the clock of the window just
-* closed from pulsing again.
+* opens it, both through the delay above. The decoder must settle before
+* lateb falls, or the clock of the window just closed pulses again, so the
+* counter and decoder are sized for speed rather than size.
 Xck0 phase0b lateb CK0 VDD VSS fp_phases_nor2 wn=1.5 wp=6
 Xck1 phase1b lateb CK1 VDD VSS fp_phases_nor2 wn=1.5 wp=6
 Xck2 phase2b lateb CK2 VDD VSS fp_phases_nor2 wn=1.5 wp=6
