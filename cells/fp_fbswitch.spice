@@ -14,16 +14,21 @@ Xpb y b vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.25 ad={0.29*wp} as={0.29*wp} 
 Xpc y c vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.25 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 .ends fp_fbswitch_nand3
 
-* Both inputs see the same load: the PMOS stack is split into two halves
-* with the inputs in opposite order.
-.subckt fp_fbswitch_nor2 a b y vdd vss wn=0.5 wp=1
-Xna y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.25 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
-Xnb y b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.25 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
-Xpa1 mid1 a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.25 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-Xpb1 y b mid1 vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.25 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-Xpb2 mid2 b vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.25 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-Xpa2 y a mid2 vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.25 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-.ends fp_fbswitch_nor2
+* Park gate. Only the window's pull-up lies on the window path, so it alone is wide. The
+* two steering-off inputs meet in two crossed branches, so the straight and
+* crossed PMOS lines carry the same load.
+.subckt fp_fbswitch_park winb en straightoff crossoff parkb vdd vss wn=4 wb=2 wpw=16 wp=1
+Xnw parkb winb mid1 vss sky130_fd_pr__nfet_01v8 w={wn} l=0.25 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+Xns1 mid1 straightoff mida vss sky130_fd_pr__nfet_01v8 w={wb} l=0.25 ad={0.29*wb} as={0.29*wb} pd={2*(wb+0.29)} ps={2*(wb+0.29)}
+Xnc1 mida crossoff mid2 vss sky130_fd_pr__nfet_01v8 w={wb} l=0.25 ad={0.29*wb} as={0.29*wb} pd={2*(wb+0.29)} ps={2*(wb+0.29)}
+Xnc2 mid1 crossoff midb vss sky130_fd_pr__nfet_01v8 w={wb} l=0.25 ad={0.29*wb} as={0.29*wb} pd={2*(wb+0.29)} ps={2*(wb+0.29)}
+Xns2 midb straightoff mid2 vss sky130_fd_pr__nfet_01v8 w={wb} l=0.25 ad={0.29*wb} as={0.29*wb} pd={2*(wb+0.29)} ps={2*(wb+0.29)}
+Xne mid2 en vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.25 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+Xpw parkb winb vdd vdd sky130_fd_pr__pfet_01v8 w={wpw} l=0.25 ad={0.29*wpw} as={0.29*wpw} pd={2*(wpw+0.29)} ps={2*(wpw+0.29)}
+Xps parkb straightoff vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.25 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+Xpc parkb crossoff vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.25 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+Xpe parkb en vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.25 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+.ends fp_fbswitch_park
 
 * Steering and parking transmission gate, passing about 0.6 V. The input
 * path's always-on dummy gates copy these two devices exactly.
@@ -42,15 +47,15 @@ Xp a onb b vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.5
 Xwinb WIN winb VDD VSS fp_fbswitch_inv wn=8 wp=16
 Xwind winb wind VDD VSS fp_fbswitch_inv wn=8 wp=16
 
-* Steering waits for the park PMOS to be off (parkp high). Parking waits for
-* both steering NMOS to be off (steeroff high), and its own gates follow two
-* stages later, after the steering PMOS. Steering takes the window through
-* two inverters so that a path closes about as late as the interlock lets
-* the next one open, which keeps the gap short.
+* Steering waits for the park PMOS to be off (parkp high), and parking waits for
+* both steering PMOS to be off (straightp and crossp high). Each PMOS line is the
+* last of its pair to switch, so neither side can turn on before the other has
+* wholly turned off. Steering takes the window through two inverters so that a
+* path closes about as late as the interlock lets the next one open, which keeps
+* the gap short.
 Xstr wind QB parkp straightb VDD VSS fp_fbswitch_nand3 wn=24 wp=16
 Xcrs wind Q parkp crossb VDD VSS fp_fbswitch_nand3 wn=24 wp=16
-Xprk winb EN steeroff parkb VDD VSS fp_fbswitch_nand3 wn=24 wp=16
-Xsteeroff straightn crossn steeroff VDD VSS fp_fbswitch_nor2
+Xpark winb EN straightp crossp parkb VDD VSS fp_fbswitch_park
 
 * GATE DRIVERS
 * Each driver carries four transmission-gate halves, about 60 fF.
