@@ -2,14 +2,22 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/fourpath.toml
 JOBS    ?= $(shell nproc)
 WAKE    := build/signoff/fourpath.sim.wake/spec/wake/tt
+PYTHON_EXE ?= python3
 
-.PHONY: all deps build test run signoff logic-leakage clean
+.PHONY: all deps build layout picture test run signoff logic-leakage clean
 
 all: build
 
-# TEST LOGIC FOR D_COSIM
-build: build/fp_testmode_cosim.vvp
+build: build/fp_testmode_cosim.vvp layout
 
+# DRAWN CORE
+layout:
+	$(PYTHON_EXE) layout/fp_core.py build/gds/fp_core.gds
+
+picture: layout
+	$(PYTHON_EXE) layout/fp_core_picture.py build/gds/fp_core.gds doc/fp_core-layout.png
+
+# TEST LOGIC FOR D_COSIM
 build/fp_testmode_cosim.vvp: rtl/fp_testmode.sv benches/fp_testmode_cosim.sv
 	mkdir -p build
 	iverilog -g2012 -o $@ $^

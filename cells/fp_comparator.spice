@@ -7,7 +7,6 @@ Xgate_na reset CK gate_mid VSS sky130_fd_pr__nfet_01v8 w=3 l=0.25 ad=0.87 as=0.8
 Xgate_nb gate_mid EN VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58
 Xgate_pa reset CK VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xgate_pb reset EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Creset reset VSS 2f   $ wire estimate
 
 * TAIL
 Xtail tail reset VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ standard Vt at L=0.25 holds the supply off in power-down
@@ -20,9 +19,6 @@ Xinn_a xp INN tail VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 p
 Xinn_b xp INN tail VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
 Xinp_a xn INP tail VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
 Xinp_b xn INP tail VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
-Ctail tail VSS 3f   $ wire estimate
-Cxp xp VSS 3f   $ wire estimate
-Cxn xn VSS 3f   $ wire estimate
 
 * REGENERATION
 * lvt PMOS start regeneration at a lower X voltage, which saves about 0.3 ns
@@ -31,8 +27,6 @@ Xlatch_pp outp outn xp VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.1
 Xlatch_pn outn outp xn VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xlatch_np outp outn VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ L=0.25 for matching
 Xlatch_nn outn outp VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ L=0.25 for matching
-Coutp outp VSS 2f   $ wire estimate
-Coutn outn VSS 2f   $ wire estimate
 
 * RESET
 Xclear_xp xp reset VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -13,13 +13,35 @@ XSW2 VDD VSS EN W2 Q2 QB2 VCM L1P2 L1N2 L2P2 L2N2 G1P G1N G2P G2N fp_fbswitch
 XCMP3 VDD VSS EN CK3 INP INN Q3 QB3 fp_comparator
 XSW3 VDD VSS EN W3 Q3 QB3 VCM L1P3 L1N3 L2P3 L2N3 G1P G1N G2P G2N fp_fbswitch
 
+.ends fp_core
+
 * WIRE ESTIMATES
-* Virtual-ground and integrator-output buses run past all four slices.
-CWG1P G1P VSS 20f
+* Schematic runs only. The drawn core carries its own wiring, so these loads stay
+* out of fp_core, fp_comparator and fp_fbswitch, and LVS compares devices alone.
+* fp_top attaches them.
+.subckt fp_core_wires VSS INP INN G1P G1N G2P G2N
+CWG1P G1P VSS 20f   $ virtual-ground and integrator-output buses past all four slices
 CWG1N G1N VSS 20f
 CWG2P G2P VSS 20f
 CWG2N G2N VSS 20f
 CWINP INP VSS 12f
 CWINN INN VSS 12f
+.ends fp_core_wires
 
-.ends fp_core
+.subckt fp_comparator_wires VSS reset tail xp xn outp outn
+Creset reset VSS 2f
+Ctail tail VSS 3f
+Cxp xp VSS 3f
+Cxn xn VSS 3f
+Coutp outp VSS 2f
+Coutn outn VSS 2f
+.ends fp_comparator_wires
+
+.subckt fp_fbswitch_wires VSS straightn crossn parkn straightp crossp parkp
+Cstraightn straightn VSS 3f
+Ccrossn crossn VSS 3f
+Cparkn parkn VSS 3f
+Cstraightp straightp VSS 3f
+Ccrossp crossp VSS 3f
+Cparkp parkp VSS 3f
+.ends fp_fbswitch_wires

@@ -14,9 +14,9 @@ Xpb y b vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.25 ad={0.29*wp} as={0.29*wp} 
 Xpc y c vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.25 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 .ends fp_fbswitch_nand3
 
-* Park gate. Only the window's pull-up lies on the window path, so it alone is wide. The
-* two steering-off inputs meet in two crossed branches, so the straight and
-* crossed PMOS lines carry the same load.
+* Park gate. Only the window's pull-up lies on the window path, so it alone is
+* wide. The two steering-off inputs meet in two crossed branches, so the
+* straight and crossed PMOS lines carry the same load.
 .subckt fp_fbswitch_park winb en straightoff crossoff parkb vdd vss wn=4 wb=2 wpw=16 wp=1
 Xnw parkb winb mid1 vss sky130_fd_pr__nfet_01v8 w={wn} l=0.25 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
 Xns1 mid1 straightoff mida vss sky130_fd_pr__nfet_01v8 w={wb} l=0.25 ad={0.29*wb} as={0.29*wb} pd={2*(wb+0.29)} ps={2*(wb+0.29)}
@@ -65,12 +65,6 @@ Xprkn parkb parkn VDD VSS fp_fbswitch_inv wn=12 wp=24
 Xstrp straightn straightp VDD VSS fp_fbswitch_inv wn=12 wp=24
 Xcrsp crossn crossp VDD VSS fp_fbswitch_inv wn=12 wp=24
 Xprkp parkn parkp VDD VSS fp_fbswitch_inv wn=12 wp=24
-Cstraightn straightn VSS 3f   $ wire estimate
-Ccrossn crossn VSS 3f   $ wire estimate
-Cparkn parkn VSS 3f   $ wire estimate
-Cstraightp straightp VSS 3f   $ wire estimate
-Ccrossp crossp VSS 3f   $ wire estimate
-Cparkp parkp VSS 3f   $ wire estimate
 
 * STRAIGHT
 Xs1p L1P G1P straightn straightp VDD VSS fp_fbswitch_tgate
