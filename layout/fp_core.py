@@ -18,18 +18,18 @@ GATE_M1 = (190, 480)
 STRAP_A, STRAP_B = 350, 940   # strap centres below the far diffusion edge
 PITCH = 500           # met2 columns and met1 tracks
 SLOT_PAD = 300
-CENTRE_GAP = 1500     # each side of the centre line, kept free for the paired bridges
+CENTRE_GAP = 1000     # each side of the centre line, kept free for the paired bridges
 SUPPLIES = ("VDD", "VSS")
 SHARED = ("EN", "VCM", "INP", "INN", "G1P", "G1N", "G2P", "G2N")
 OWN_PORTS = ("CK", "W", "Q", "L1P", "L1N", "L2P", "L2N")
 PAIRS = (("outp", "outn"), ("xp", "xn"))
 
-# The comparator's differential nets take the tracks next to each row, each
-# between grounded shields. Their places differ between the two channels so that
-# both nets of a pair carry the same length of riser and bridge: outp has four
-# NMOS and three PMOS pins, and xp one and three.
-N_GROUP = ["shield", "outp", "shield", "outn", "shield", "xp", "xn", "shield"]
-P_GROUP = ["shield", "outn", "shield", "shield", "outp", "shield", "xp", "xn", "shield"]
+# The comparator's differential nets take the tracks next to the rows, each
+# between grounded shields. xp and xn have one NMOS pin each, which rises
+# straight to their PMOS-side tracks.
+DIRECT = ("xp", "xn")
+N_GROUP = ["shield", "outp", "shield", "outn", "shield"]
+P_GROUP = ["shield", "outp", "shield", "outn", "shield", "xp", "xn", "shield"]
 
 # SLICE DEVICES
 # name, kind, W um, L um, fingers, drain, gate, source
@@ -41,15 +41,15 @@ inn_a plvt 12 0.35 4 xp INN tail
 inn_b plvt 12 0.35 4 xp INN tail
 inp_a plvt 12 0.35 4 xn INP tail
 inp_b plvt 12 0.35 4 xn INP tail
-latch_pp plvt 4 0.35 1 outp outn xp
-latch_pn plvt 4 0.35 1 outn outp xn
-set_pa p 4 0.25 1 set_mid outp VDD
-set_pb p 4 0.25 1 held_b held set_mid
-rst_pa p 4 0.25 1 rst_mid outn VDD
-rst_pb p 4 0.25 1 held held_b rst_mid
+latch_pp plvt 4 0.35 2 outp outn xp
+latch_pn plvt 4 0.35 2 outn outp xn
+set_pa p 4 0.25 2 set_mid outp VDD
+set_pb p 4 0.25 2 held_b held set_mid
+rst_pa p 4 0.25 2 rst_mid outn VDD
+rst_pb p 4 0.25 2 held held_b rst_mid
 park p 0.5 0.25 1 held_b EN VDD
-q_p p 4 0.25 1 Q held_b VDD
-qb_p p 4 0.25 1 QB held VDD
+q_p p 4 0.25 2 Q held_b VDD
+qb_p p 4 0.25 2 QB held VDD
 gate_na n 3 0.25 1 reset CK gate_mid
 gate_nb n 3 0.25 1 gate_mid EN VSS
 latch_np n 1 0.25 1 outp outn VSS
@@ -123,12 +123,12 @@ for name, leg, end, line in GATES:
 # halves are crossed about it (ABBA), and the regeneration pairs, reset devices
 # and latch inputs are mirrored about it. The switch slice follows on the right,
 # so its gate lines never cross the comparator.
-P_LEFT = "gate_pa gate_pb tail park set_pa set_pb latch_pp inn_a inp_a".split()
-P_RIGHT = ("inp_b inn_b latch_pn rst_pb rst_pa qb_p q_p str_pa str_pb str_pc crs_pa crs_pb crs_pc "
+P_LEFT = "gate_pa gate_pb tail park set_pb set_pa latch_pp inn_a inp_a".split()
+P_RIGHT = ("inp_b inn_b latch_pn rst_pa rst_pb qb_p q_p str_pa str_pb str_pc crs_pa crs_pb crs_pc "
            "park_pw park_ps park_pc park_pe winb_p wind_p strn_p crsn_p prkn_p strp_p crsp_p prkp_p "
            + " ".join(f"{name}_p" for name, *_ in GATES)).split()
-N_LEFT = "gate_na gate_nb set_en set_fb set_n clear_outp clear_xp latch_np".split()
-N_RIGHT = ("latch_nn clear_xn clear_outn rst_n rst_fb qb_n q_n str_na str_nb str_nc crs_na crs_nb crs_nc "
+N_LEFT = "gate_na gate_nb set_en set_fb set_n clear_outp latch_np clear_xp".split()
+N_RIGHT = ("clear_xn latch_nn clear_outn rst_n rst_fb qb_n q_n str_na str_nb str_nc crs_na crs_nb crs_nc "
            "park_nw park_ns1 park_nc1 park_nc2 park_ns2 park_ne winb_n wind_n "
            "strn_n crsn_n prkn_n strp_n crsp_n prkp_n "
            + " ".join(f"{name}_n" for name, *_ in GATES)).split()
@@ -136,6 +136,7 @@ N_RIGHT = ("latch_nn clear_xn clear_outn rst_n rst_fb qb_n q_n str_na str_nb str
 # Packed tracks go to the comparator first, nearest the paired group, then to
 # the steering logic, and the nets that run to the trunks last.
 FIRST = ["held", "held_b", "Q", "QB", "reset", "tail", "CK", "gate_mid", "hold_mid", "set_mid", "rst_mid"]
+APART = {frozenset(("held", "held_b"))}   # the SR latch's two sides, never on neighbouring tracks
 
 
 def devices_of(index):
@@ -178,13 +179,14 @@ class Drawing:
         self.box(MET1, x - 160, y - 145, x + 160, y + 145)
         self.box(MET2, x - 145, y - 160, x + 145, y + 160)
 
-    def riser(self, x, y1, y2):
-        self.via(x, y1)
-        self.via(x, y2)
+    def riser(self, x, y1, y2, taps=None):
+        """met2 from y1 to y2, with vias at both ends or only at the taps given."""
+        for y in (y1, y2) if taps is None else taps:
+            self.via(x, y)
         self.box(MET2, x - 70, min(y1, y2), x + 70, max(y1, y2))
 
     def track(self, x1, x2, y):
-        self.box(MET1, x1 - 160, y - 85, x2 + 160, y + 85)
+        self.box(MET1, x1 - 160, y - 70, x2 + 160, y + 70)
 
 
 def snap(value):
@@ -306,20 +308,30 @@ def bridge_at(goal, used, width, centre=None):
 
 
 def pack(spans):
-    """First-fit track assignment in order of priority: {net: track}, track 0 nearest the row."""
+    """First-fit track assignment in order of priority: {net: track}, track 0 nearest the group."""
     rank = {net: i for i, net in enumerate(FIRST)}
     order = sorted(spans, key=lambda net: (net in SHARED, rank.get(net, len(FIRST)), spans[net]))
     taken, tracks = [], {}
+
+    def overlap(a, b):
+        return not (a[1] + 520 <= b[0] or b[1] + 520 <= a[0])
+
+    def fits(net, i):
+        if i < len(taken) and any(overlap(spans[net], spans[other]) for other in taken[i]):
+            return False
+        for j in (i - 1, i + 1):
+            if 0 <= j < len(taken) and any(frozenset((net, other)) in APART for other in taken[j]):
+                return False
+        return True
+
     for net in order:
-        left, right = spans[net]
-        for i, busy in enumerate(taken):
-            if all(right + 520 <= a or b + 520 <= left for a, b in busy):
-                busy.append((left, right))
-                tracks[net] = i
-                break
-        else:
-            tracks[net] = len(taken)
-            taken.append([(left, right)])
+        i = 0
+        while not fits(net, i):
+            i += 1
+        while len(taken) <= i:
+            taken.append([])
+        taken[i].append(net)
+        tracks[net] = i
     return tracks, len(taken)
 
 
@@ -333,15 +345,20 @@ def plan(index, centre, width, trunks):
     nets = {side: {net for net, _, _ in pins[side]} for side in "np"}
     grouped = {net for pair in PAIRS for net in pair}
     reach = {(side, net): [x for one, x, _ in pins[side] if one == net] for side in "np" for net in nets[side]}
+    for net in DIRECT:
+        for x in reach[("n", net)]:
+            near = [(one, u) for one, u, _ in pins["p"] if abs(x - u) < PITCH]
+            if near:
+                raise SystemExit(f"the {net} riser at x = {x} meets PMOS pins {near}")
+        reach[("p", net)] += reach.pop(("n", net))
+        nets["n"].discard(net)
 
     # BRIDGES
-    bridges = {}
-    for i, (a, b) in enumerate(PAIRS):
-        bridges[a], bridges[b] = centre - (i + 1) * PITCH, centre + (i + 1) * PITCH
+    bridges = {"outp": centre - PITCH, "outn": centre + PITCH}
     # Other bridges stay three pitches from the paired ones, whose coupling to a
     # neighbour on one side only would unbalance the pair.
     used = [x for side in "np" for net, x, _ in pins[side]] + list(bridges.values())
-    used += [centre + sign * k * PITCH for sign in (-1, 1) for k in (3, 4)]
+    used += [centre + sign * k * PITCH for sign in (-1, 1) for k in (2, 3)]
     for net in sorted((nets["n"] & nets["p"]) - grouped - set(SHARED)):
         xs = reach[("n", net)] + reach[("p", net)]
         bridges[net] = bridge_at(snap(sum(xs) / len(xs)), used, width)
@@ -353,7 +370,8 @@ def plan(index, centre, width, trunks):
         for net in nets[side] & set(SHARED):
             reach[(side, net)].append(trunks[net])
         for a, b in PAIRS:
-            reach[(side, a)] = reach[(side, b)] = reach[(side, a)] + reach[(side, b)]
+            if (side, a) in reach:
+                reach[(side, a)] = reach[(side, b)] = reach[(side, a)] + reach[(side, b)]
 
     # TRACKS
     tracks = {}
@@ -414,16 +432,27 @@ def draw(out):
             for i, net in enumerate(group):
                 y = base + start + i * step
                 if net == "shield":
-                    right = max(x for pair in PAIRS for name in pair for x in one["reach"][(side, name)])
+                    right = max(x for pair in PAIRS for name in pair for x in one["reach"].get((side, name), []))
                     art.via(trunks["VSS"], y)
                     art.track(trunks["VSS"], right, y)
                 else:
                     where[side][net] = y
 
         # WIRES
+        # Every riser and bridge of a paired net spans its whole group, whatever
+        # its own track, so both nets of a pair meet the same aggressors over the
+        # same lengths.
+        far = {"n": base + n_group + (len(N_GROUP) - 1) * PITCH, "p": base + p_group - (len(P_GROUP) - 1) * PITCH}
+        near = {"n": base + n_group, "p": base + p_group}
+        grouped = {net for pair in PAIRS for net in pair}
         for side in "np":
             for net, x, y in pins[side]:
-                art.riser(x, y, where[side][net])
+                if net in DIRECT and side == "n":
+                    art.riser(x, y, near["p"], (y, where["p"][net]))
+                elif net in grouped:
+                    art.riser(x, y, far[side], (y, where[side][net]))
+                else:
+                    art.riser(x, y, where[side][net])
             for net in where[side]:
                 xs = one["reach"][(side, net)]
                 y = where[side][net]
@@ -433,7 +462,10 @@ def draw(out):
                 if net in OWN_PORTS and (side == "n" or net not in where["n"]):
                     art.text(MET1_TEXT, net_name(net, index), min(xs), y)
         for net, x in one["bridges"].items():
-            art.riser(x, where["n"][net], where["p"][net])
+            if net in grouped:
+                art.riser(x, near["n"], near["p"], (where["n"][net], where["p"][net]))
+            else:
+                art.riser(x, where["n"][net], where["p"][net])
 
         # RAILS TO TRUNKS
         for net, y in (("VSS", base + n_origin - FINGER_N - 1540), ("VDD", base + p_origin + FINGER_P + 1540)):
