@@ -119,23 +119,25 @@ for name, leg, end, line in GATES:
     SWITCH += f"{name}_n nlvt 10 0.15 4 {leg} {line}n {end}\n{name}_p p 2 0.15 1 {leg} {line}p {end}\n"
 
 # ROW ORDER
-# Each row runs outward from the comparator's centre line. The input pair's
+# The comparator's rows run outward from its centre line. The input pair's
 # halves are crossed about it (ABBA), and the regeneration pairs, reset devices
-# and latch inputs are mirrored about it. The switch slice follows on the right,
-# so its gate lines never cross the comparator.
+# and latch inputs are mirrored about it. The switch slice is a block of its own
+# on the right, so its gate lines never cross the comparator, and its taller
+# channel leaves the comparator's short.
 P_LEFT = "gate_pa gate_pb tail park set_pb set_pa latch_pp inn_a inp_a".split()
-P_RIGHT = ("inp_b inn_b latch_pn rst_pa rst_pb qb_p q_p str_pa str_pb str_pc crs_pa crs_pb crs_pc "
-           "park_pw park_ps park_pc park_pe winb_p wind_p strn_p crsn_p prkn_p strp_p crsp_p prkp_p "
-           + " ".join(f"{name}_p" for name, *_ in GATES)).split()
+P_RIGHT = "inp_b inn_b latch_pn rst_pa rst_pb qb_p q_p".split()
 N_LEFT = "gate_na gate_nb set_en set_fb set_n clear_outp latch_np clear_xp".split()
-N_RIGHT = ("clear_xn latch_nn clear_outn rst_n rst_fb qb_n q_n str_na str_nb str_nc crs_na crs_nb crs_nc "
-           "park_nw park_ns1 park_nc1 park_nc2 park_ns2 park_ne winb_n wind_n "
-           "strn_n crsn_n prkn_n strp_n crsp_n prkp_n "
-           + " ".join(f"{name}_n" for name, *_ in GATES)).split()
+N_RIGHT = "clear_xn latch_nn clear_outn rst_n rst_fb qb_n q_n".split()
+P_SWITCH = ("str_pa str_pb str_pc crs_pa crs_pb crs_pc park_pw park_ps park_pc park_pe winb_p wind_p "
+            "strn_p crsn_p prkn_p strp_p crsp_p prkp_p " + " ".join(f"{name}_p" for name, *_ in GATES)).split()
+N_SWITCH = ("str_na str_nb str_nc crs_na crs_nb crs_nc park_nw park_ns1 park_nc1 park_nc2 park_ns2 park_ne "
+            "winb_n wind_n strn_n crsn_n prkn_n strp_n crsp_n prkp_n " + " ".join(f"{name}_n" for name, *_ in GATES)).split()
+BLOCK_GAP = 2000
+LEFT_TRUNKS = ("EN", "INP", "INN")   # the others sit right of the switch block
 
 # Packed tracks go to the comparator first, nearest the paired group, then to
 # the steering logic, and the nets that run to the trunks last.
-FIRST = ["held", "held_b", "Q", "QB", "reset", "tail", "CK", "gate_mid", "hold_mid", "set_mid", "rst_mid"]
+FIRST = ["held", "held_b", "Q", "QB", "reset", "tail", "CK", "gate_mid", "hold_mid", "set_mid", "rst_mid", "EN"]
 APART = {frozenset(("held", "held_b"))}   # the SR latch's two sides, never on neighbouring tracks
 
 
@@ -252,12 +254,12 @@ def mosfet(art, trans, device, columns, rail_top):
     return places
 
 
-def place_row(art, names, devices, centre, origin_y, flip, finger_max, pins):
+def place_row(art, names, devices, centre, origin_y, flip, finger_max, pins, gap=CENTRE_GAP):
     """Slots run outward from the centre line, the right half drawn mirrored."""
     left, right = names
     rail_top = -finger_max - 1300
     for side, group in (("left", reversed(left)), ("right", right)):
-        x = centre + (CENTRE_GAP if side == "right" else -CENTRE_GAP)
+        x = centre + (gap if side == "right" else -gap)
         for name in group:
             device = devices[name]
             slot = slot_of(device)
@@ -293,24 +295,19 @@ def row_layers(art, x1, x2, origin_y, flip, finger_max, kind):
         art.box(NWELL, x1 - 300, -finger_max - 1900, x2 + 300, 700, trans)
 
 
-def bridge_at(goal, used, width, centre=None):
-    """The nearest column to goal that keeps a pitch from every used one, and from
-    its mirror image about the centre line when one is asked for."""
-    def free(x):
-        return 300 <= x <= width - 300 and all(abs(x - u) >= PITCH for u in used)
-
-    step = 0
-    while True:
+def bridge_at(goal, used, span):
+    """The nearest column to goal inside span that keeps a pitch from every used one."""
+    for step in range(0, span[1] - span[0], 50):
         for x in (goal + step, goal - step):
-            if free(x) and (centre is None or (free(2 * centre - x) and abs(centre - x) >= PITCH // 2)):
+            if span[0] + 300 <= x <= span[1] - 300 and all(abs(x - u) >= PITCH for u in used):
                 return x
-        step += 50
+    raise SystemExit(f"no free column for a bridge near x = {goal}")
 
 
 def pack(spans):
     """First-fit track assignment in order of priority: {net: track}, track 0 nearest the group."""
     rank = {net: i for i, net in enumerate(FIRST)}
-    order = sorted(spans, key=lambda net: (net in SHARED, rank.get(net, len(FIRST)), spans[net]))
+    order = sorted(spans, key=lambda net: (rank.get(net, len(FIRST)), net in SHARED, spans[net]))
     taken, tracks = [], {}
 
     def overlap(a, b):
@@ -335,50 +332,69 @@ def pack(spans):
     return tracks, len(taken)
 
 
-def plan(index, centre, width, trunks):
-    """Placement, bridges and tracks of one slice, worked out on a scratch drawing."""
+def frame():
+    """x of the comparator's centre line, of the switch block and of the right edge."""
+    devices = devices_of(0)
+    width = lambda names: sum(slot_of(devices[name]) for name in names)
+    centre = CENTRE_GAP + max(width(P_LEFT), width(N_LEFT))
+    switch = centre + CENTRE_GAP + max(width(P_RIGHT), width(N_RIGHT)) + BLOCK_GAP
+    return centre, switch, switch + max(width(P_SWITCH), width(N_SWITCH))
+
+
+def plan(index, centre, switch, width, trunks):
+    """Placement, bridges and tracks of one slice, worked out on a scratch drawing.
+    Track keys: "n" for the NMOS side, "c" and "s" for the PMOS sides of the
+    comparator and switch blocks."""
     devices = devices_of(index)
-    pins = {"n": [], "p": []}
+    found = {"n": [], "c": [], "s": []}
     scratch = Drawing()
-    place_row(scratch, (N_LEFT, N_RIGHT), devices, centre, 0, False, FINGER_N, pins["n"])
-    place_row(scratch, (P_LEFT, P_RIGHT), devices, centre, 0, True, FINGER_P, pins["p"])
-    nets = {side: {net for net, _, _ in pins[side]} for side in "np"}
+    place_row(scratch, (N_LEFT, N_RIGHT), devices, centre, 0, False, FINGER_N, found["n"])
+    place_row(scratch, ([], N_SWITCH), devices, switch, 0, False, FINGER_N, found["n"], gap=0)
+    place_row(scratch, (P_LEFT, P_RIGHT), devices, centre, 0, True, FINGER_P, found["c"])
+    place_row(scratch, ([], P_SWITCH), devices, switch, 0, True, FINGER_P, found["s"], gap=0)
+    pins = {side: [(net, x, y) for net, x, y in found[side]] for side in found}
+    nets = {side: {net for net, _, _ in pins[side]} for side in pins}
     grouped = {net for pair in PAIRS for net in pair}
-    reach = {(side, net): [x for one, x, _ in pins[side] if one == net] for side in "np" for net in nets[side]}
+    reach = {(side, net): [x for one, x, _ in pins[side] if one == net] for side in pins for net in nets[side]}
     for net in DIRECT:
         for x in reach[("n", net)]:
-            near = [(one, u) for one, u, _ in pins["p"] if abs(x - u) < PITCH]
+            near = [(one, u) for one, u, _ in pins["c"] if abs(x - u) < PITCH]
             if near:
                 raise SystemExit(f"the {net} riser at x = {x} meets PMOS pins {near}")
-        reach[("p", net)] += reach.pop(("n", net))
+        reach[("c", net)] += reach.pop(("n", net))
         nets["n"].discard(net)
 
     # BRIDGES
-    bridges = {"outp": centre - PITCH, "outn": centre + PITCH}
+    bridges = {("c", "outp"): centre - PITCH, ("c", "outn"): centre + PITCH}
     # Other bridges stay three pitches from the paired ones, whose coupling to a
     # neighbour on one side only would unbalance the pair.
-    used = [x for side in "np" for net, x, _ in pins[side]] + list(bridges.values())
+    used = [x for side in pins for net, x, _ in pins[side]] + list(bridges.values())
     used += [centre + sign * k * PITCH for sign in (-1, 1) for k in (2, 3)]
-    for net in sorted((nets["n"] & nets["p"]) - grouped - set(SHARED)):
-        xs = reach[("n", net)] + reach[("p", net)]
-        bridges[net] = bridge_at(snap(sum(xs) / len(xs)), used, width)
-        used.append(bridges[net])
-    for net, x in bridges.items():
+    spans = {"c": (0, switch - BLOCK_GAP), "s": (switch, width)}
+    for side in "cs":
+        for net in sorted((nets["n"] & nets[side]) - grouped):
+            xs = reach[("n", net)] + reach[(side, net)]
+            bridges[(side, net)] = x = bridge_at(snap(sum(xs) / len(xs)), used, spans[side])
+            used.append(x)
+    for (side, net), x in bridges.items():
         reach[("n", net)].append(x)
-        reach[("p", net)].append(x)
-    for side in "np":
-        for net in nets[side] & set(SHARED):
-            reach[(side, net)].append(trunks[net])
+        reach[(side, net)].append(x)
+    for net in SHARED:
+        side = "n" if net in nets["n"] else "c"
+        reach[(side, net)].append(trunks[net])
+    for side in "nc":
         for a, b in PAIRS:
             if (side, a) in reach:
                 reach[(side, a)] = reach[(side, b)] = reach[(side, a)] + reach[(side, b)]
 
     # TRACKS
     tracks = {}
-    for side in "np":
-        spans = {net: (min(reach[(side, net)]), max(reach[(side, net)])) for net in nets[side] - grouped}
-        tracks[side] = pack(spans)
-    return dict(devices=devices, pins=pins, reach=reach, bridges=bridges, tracks=tracks)
+    for side in pins:
+        extents = {net: (min(reach[(side, net)]), max(reach[(side, net)])) for net in nets[side] - grouped}
+        tracks[side] = pack(extents)
+    low = [i for net, i in tracks["n"][0].items() if min(reach[("n", net)]) < switch - BLOCK_GAP]
+    return dict(devices=devices, pins=pins, reach=reach, bridges=bridges, tracks=tracks,
+                comparator_levels=max(low) + 1)
 
 
 FINGER_N, FINGER_P = 3000, 4000
@@ -386,36 +402,42 @@ FINGER_N, FINGER_P = 3000, 4000
 
 def draw(out):
     art = Drawing()
-    devices = devices_of(0)
-    centre = CENTRE_GAP + max(sum(slot_of(devices[name]) for name in group) for group in (P_LEFT, N_LEFT))
-    width = centre + CENTRE_GAP + max(sum(slot_of(devices[name]) for name in group) for group in (P_RIGHT, N_RIGHT))
-    trunks = {"VSS": -1500, "VDD": -3000} | {net: -4000 - i * 600 for i, net in enumerate(SHARED)}
-    plans = [plan(index, centre, width, trunks) for index in range(4)]
+    centre, switch, width = frame()
+    trunks = {"VSS": -1500, "VDD": -3000} | {net: -4000 - i * 600 for i, net in enumerate(LEFT_TRUNKS)}
+    trunks |= {net: width + 1500 + i * 600 for i, net in enumerate(n for n in SHARED if n not in LEFT_TRUNKS)}
+    plans = [plan(index, centre, switch, width, trunks) for index in range(4)]
 
     # SLICE FRAME
-    # From the NMOS row up: the paired group, packed N tracks, packed P tracks,
-    # and the paired group again under the PMOS row.
-    n_packed = max(one["tracks"]["n"][1] for one in plans)
-    p_packed = max(one["tracks"]["p"][1] for one in plans)
+    # From the NMOS row up: the paired group and the NMOS-side tracks. Above
+    # them the comparator has its PMOS-side tracks, its paired group and its
+    # PMOS row; the switch block has its PMOS-side tracks and PMOS row higher up.
+    count = {side: max(one["tracks"][side][1] for one in plans) for side in "ncs"}
+    low = max(one["comparator_levels"] for one in plans)
     n_origin = FINGER_N + 1980
     n_group = n_origin + 1000
     n_first = n_group + len(N_GROUP) * PITCH
-    p_first = n_first + (n_packed + 1) * PITCH
-    p_group = p_first + (p_packed + len(P_GROUP) - 1) * PITCH
-    p_origin = p_group + 1000
-    height = p_origin + FINGER_P + 1980
+    c_first = n_first + (low + 1) * PITCH
+    c_group = c_first + (count["c"] + len(P_GROUP) - 1) * PITCH
+    c_origin = c_group + 1000
+    s_first = n_first + (count["n"] + 1) * PITCH
+    s_origin = max(s_first + (count["s"] - 1) * PITCH + 1000, c_origin + 1500)
+    height = max(c_origin, s_origin) + FINGER_P + 1980
+    firsts = {"c": c_first, "s": s_first}
 
     for index, one in enumerate(plans):
         base = index * (height + 500)
         devices = one["devices"]
-        pins = {"n": [], "p": []}
-        place_row(art, (N_LEFT, N_RIGHT), devices, centre, base + n_origin, False, FINGER_N, pins["n"])
-        place_row(art, (P_LEFT, P_RIGHT), devices, centre, base + p_origin, True, FINGER_P, pins["p"])
+        found = {"n": [], "c": [], "s": []}
+        place_row(art, (N_LEFT, N_RIGHT), devices, centre, base + n_origin, False, FINGER_N, found["n"])
+        place_row(art, ([], N_SWITCH), devices, switch, base + n_origin, False, FINGER_N, found["n"], gap=0)
+        place_row(art, (P_LEFT, P_RIGHT), devices, centre, base + c_origin, True, FINGER_P, found["c"])
+        place_row(art, ([], P_SWITCH), devices, switch, base + s_origin, True, FINGER_P, found["s"], gap=0)
         row_layers(art, 0, width, base + n_origin, False, FINGER_N, "n")
-        row_layers(art, 0, width, base + p_origin, True, FINGER_P, "p")
+        row_layers(art, 0, switch - BLOCK_GAP, base + c_origin, True, FINGER_P, "p")
+        row_layers(art, switch, width, base + s_origin, True, FINGER_P, "p")
 
         # LOW-VT GROUPS
-        for first, last, origin, finger, flip in (("latch_pp", "latch_pn", p_origin, FINGER_P, True),
+        for first, last, origin, finger, flip in (("latch_pp", "latch_pn", c_origin, FINGER_P, True),
                                                   ("s1p_n", "p2n_n", n_origin, FINGER_N, False)):
             x1 = min(devices[first]["place"][0], devices[last]["place"][0]) - 250
             x2 = max(devices[first]["place"][1], devices[last]["place"][1]) + 250
@@ -423,12 +445,13 @@ def draw(out):
             art.box(LVTN, x1, -finger - 400, x2, 600, trans)
 
         # TRACK HEIGHTS
-        where = {"n": {}, "p": {}}
+        where = {"n": {}, "c": {}, "s": {}}
         for net, i in one["tracks"]["n"][0].items():
             where["n"][net] = base + n_first + i * PITCH
-        for net, i in one["tracks"]["p"][0].items():
-            where["p"][net] = base + p_first + (p_packed - 1 - i) * PITCH
-        for group, start, step, side in ((N_GROUP, n_group, PITCH, "n"), (P_GROUP, p_group, -PITCH, "p")):
+        for side in "cs":
+            for net, i in one["tracks"][side][0].items():
+                where[side][net] = base + firsts[side] + (count[side] - 1 - i) * PITCH
+        for group, start, step, side in ((N_GROUP, n_group, PITCH, "n"), (P_GROUP, c_group, -PITCH, "c")):
             for i, net in enumerate(group):
                 y = base + start + i * step
                 if net == "shield":
@@ -442,13 +465,13 @@ def draw(out):
         # Every riser and bridge of a paired net spans its whole group, whatever
         # its own track, so both nets of a pair meet the same aggressors over the
         # same lengths.
-        far = {"n": base + n_group + (len(N_GROUP) - 1) * PITCH, "p": base + p_group - (len(P_GROUP) - 1) * PITCH}
-        near = {"n": base + n_group, "p": base + p_group}
+        far = {"n": base + n_group + (len(N_GROUP) - 1) * PITCH, "c": base + c_group - (len(P_GROUP) - 1) * PITCH}
+        near = {"n": base + n_group, "c": base + c_group}
         grouped = {net for pair in PAIRS for net in pair}
-        for side in "np":
-            for net, x, y in pins[side]:
+        for side in found:
+            for net, x, y in found[side]:
                 if net in DIRECT and side == "n":
-                    art.riser(x, y, near["p"], (y, where["p"][net]))
+                    art.riser(x, y, near["c"], (y, where["c"][net]))
                 elif net in grouped:
                     art.riser(x, y, far[side], (y, where[side][net]))
                 else:
@@ -457,21 +480,27 @@ def draw(out):
                 xs = one["reach"][(side, net)]
                 y = where[side][net]
                 art.track(min(xs), max(xs), y)
-                if net in SHARED:
+                if net in SHARED and trunks[net] in xs:
                     art.via(trunks[net], y)
                 if net in OWN_PORTS and (side == "n" or net not in where["n"]):
                     art.text(MET1_TEXT, net_name(net, index), min(xs), y)
-        for net, x in one["bridges"].items():
+        for (side, net), x in one["bridges"].items():
             if net in grouped:
-                art.riser(x, near["n"], near["p"], (where["n"][net], where["p"][net]))
+                art.riser(x, near["n"], near[side], (where["n"][net], where[side][net]))
             else:
-                art.riser(x, where["n"][net], where["p"][net])
+                art.riser(x, where["n"][net], where[side][net])
 
         # RAILS TO TRUNKS
-        for net, y in (("VSS", base + n_origin - FINGER_N - 1540), ("VDD", base + p_origin + FINGER_P + 1540)):
-            art.box(MET1, trunks[net] - 400, y - 240, 0, y + 240)
+        # The switch block's VDD rail passes above the comparator's PMOS row.
+        y = base + n_origin - FINGER_N - 1540
+        art.box(MET1, trunks["VSS"] - 400, y - 240, 0, y + 240)
+        for dx in (-200, 200):
+            art.via(trunks["VSS"] + dx, y)
+        for origin, right in ((c_origin, 0), (s_origin, switch)):
+            y = base + origin + FINGER_P + 1540
+            art.box(MET1, trunks["VDD"] - 400, y - 240, right, y + 240)
             for dx in (-200, 200):
-                art.via(trunks[net] + dx, y)
+                art.via(trunks["VDD"] + dx, y)
 
     # TRUNKS
     top = 4 * height + 3 * 500
