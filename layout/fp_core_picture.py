@@ -24,4 +24,6 @@ while not layer.at_end():
         view.set_layer_properties(layer, props)
     layer.next()
 
-view.save_image_with_options(png, 640, 960, 1, 1, 0, db.DBox(), False)
+box = view.cellview(0).cell.dbbox()
+width = 900
+view.save_image_with_options(png, width, round(width * box.height() / box.width()), 1, 1, 0, db.DBox(), False)

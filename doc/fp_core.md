@@ -1,0 +1,88 @@
+# fp_core: the drawn core
+
+The core holds the four comparator slices (StrongARM, NOR SR latch and output drivers) and the four feedback-switch slices. `layout/fp_core.py` draws it with klayout.db into `build/gds/fp_core.gds` (`make layout`, part of `make build`), and `signoff/core.toml` judges DRC, LVS, extraction and the core_delay row on it. The GDS is built, not committed. `make picture` renders `doc/fp_core-layout.png`.
+
+![fp_core layout](fp_core-layout.png)
+
+## Floorplan
+
+The four slices are stacked 0.5 um apart, all in the same orientation. Each slice has one NMOS row along its bottom (VSS rail and substrate ties under it) and two blocks above it:
+
+- The comparator block on the left. Its rows run outward from the comparator's centre line, and its PMOS row sits low, so its channel is 26 track levels tall.
+- The switch block on the right, 2 um further on. Its channel is taller, and its PMOS row and VDD rail sit above the comparator's, so the rail runs over the comparator to the trunk.
+
+Every device is drawn by one function: fingers of at most 3 um (NMOS row) or 4 um (PMOS row), the gate bar and its contacts on the channel side, and the source and drain straps on met1 beyond the far edge of the diffusion. A terminal on a supply joins the rail directly. Every other terminal has its own met2 column, which rises into the channel to a met1 track. A net with pins in both rows has an NMOS-side track, a PMOS-side track and a met2 bridge between them in its own block. Tracks are packed first-fit, the comparator's nets nearest the rows, and the two sides of the SR latch (held, held_b) are never put on neighbouring tracks.
+
+Trunks on met2 run the full height: VSS, VDD, EN, INP and INN on the left, and VCM, G1P, G1N, G2P and G2N right of the switch block, so that the virtual-ground lines never cross a comparator.
+
+## Matching
+
+- The input pair is common-centroid: inn_a, inp_a, inp_b and inn_b lie in that order across the centre line (ABBA).
+- The regeneration pairs, the reset devices of the X and output nodes and the latch inputs (set_pa, set_n against rst_pa, rst_n) are mirrored about the same line, and the right half is drawn mirrored.
+- outp, outn, xp and xn take the tracks next to the rows, each between grounded shields on the VSS trunk. The two nets of a pair share one x extent.
+- Each riser of these nets spans its whole group of tracks, whatever track it lands on, so both nets of a pair cross the same neighbours over the same lengths. The outp and outn bridges sit 0.5 um either side of the centre line, no other bridge comes within 1.5 um of them, and xp and xn rise straight from their reset devices.
+
+A first drawing routed these nets like any other, and every comparator decided +1 mV wrongly (`doc/failures/fp_core-layout-pair-imbalance.md`).
+
+## Ports
+
+| Port | Connects | Metal of the label |
+|---|---|---|
+| VDD, VSS | supplies | met2 trunk, left |
+| EN, INP, INN | enable, INT2 outputs | met2 trunk, left |
+| VCM, G1P, G1N, G2P, G2N | common mode, virtual grounds | met2 trunk, right |
+| CK0 to CK3 | comparator clocks | met1 track of its slice |
+| W0 to W3 | windows | met1 track of its slice |
+| Q0 to Q3 | path bits | met1 track of its slice |
+| L1P0 to L2N3 | leg ends of each path | met1 track of its slice |
+
+## Sign-off
+
+From `signoff run signoff/core.toml -j 2`:
+
+| Check | Result |
+|---|---|
+| DRC, KLayout deck and Magic full rules | no violation |
+| LVS | 372 devices and 38 ports match |
+| Extraction, capacitance only | 2493 fF of wiring |
+| Area | 17040 um² |
+| core_delay at ss_hot, extracted, worst of four | 2.445 ns (limit 2.5 ns) |
+| Planted fault core_centroid_wrong_side | caught by LVS |
+
+The core bench (`benches/core.sp`) drives each comparator clock through the phase generator's last two stages and each window through its EN gate and driver. The four comparators decide in turn, one master period apart, on a 1 mV input behind 300 Ohm that changes sign every four periods. Each comparator is loaded by its own switch slice, its fp_dacres legs and 35 fF at Q, and the virtual grounds are held at 0.6 V through 200 Ohm. The delay of each comparator is the later of its Q and QB edges after opposite decisions. The four delays agree within 0.5 ps.
+
+Extracted wiring of the comparator nets, ss_hot netlist of the same run:
+
+| Net | fF | Net | fF |
+|---|---|---|---|
+| xp | 12.49 | xn | 12.64 |
+| outp | 16.14 | outn | 16.11 |
+| held | 16.85 | held_b | 19.08 |
+| Q0 | 13.8 | QB0 | 12.9 |
+
+## Wire estimates of the schematic cells
+
+LVS refuses ideal elements, so the wire estimates no longer sit inside fp_core, fp_comparator or fp_fbswitch. They are subcircuits in `cells/fp_core.spice`, which fp_top attaches. The comparator and switch ones reach the slices' inner nets by hierarchical names (`XCORE.XCMP0.reset`).
+
+| Estimate | Was in | Now |
+|---|---|---|
+| G1P, G1N, G2P, G2N 20 fF, INP, INN 12 fF | fp_core | fp_core_wires, instance XWCORE in fp_top |
+| reset 2 fF, tail, xp, xn 3 fF, outp, outn 2 fF | fp_comparator | fp_comparator_wires, XWCMP0 to XWCMP3 in fp_top |
+| straightn, crossn, parkn, straightp, crossp, parkp 3 fF | fp_fbswitch | fp_fbswitch_wires, XWSW0 to XWSW3 in fp_top |
+
+Note that the comparator, phases and stability benches instantiate the schematic slices directly and carry no inner estimates now. Each needs one fp_comparator_wires or fp_fbswitch_wires line per slice to keep its old loads. When fp_core is simulated from its extracted netlist, the XWCMP and XWSW lines in fp_top must go, because those hierarchical names no longer exist there.
+
+## Feedback switch slice
+
+The interlock NOR2 and its stage were removed from fp_fbswitch. Parking now waits for both steering PMOS gate lines in one park gate, whose two crossed branches load the straight and crossed lines alike. A slice has 62 devices (was 64), and the core 248 switch devices (was 256) and 372 in all.
+
+Phases and comparator benches, schematic, `signoff sim signoff/fourpath.toml` with the inner wire estimates still inside the cells:
+
+| Corner | Gap, 64 devices | Gap, 62 devices | Width spread, 64 / 62 | Park margin, 64 / 62 | Comparator delay, 64 / 62 |
+|---|---|---|---|---|---|
+| tt | 3.05% | 2.38% | 0.66 / 0.65 ps | 160 / 151 ps | 1.155 / 1.155 ns |
+| ss_hot | 4.50% | 3.48% | 0.66 / 0.85 ps | 229 / 215 ps | 1.613 / 1.613 ns |
+| ss_cold | 3.92% | 2.97% | 0.37 / 0.19 ps | 223 / 208 ps | 1.631 / 1.631 ns |
+| ff_hot | 2.64% | 2.08% | 0.98 / 0.98 ps | 133 / 127 ps | 1.007 / 1.007 ns |
+
+Window overlap is 0 ps at every corner in both. We read the shorter gap as a faster un-park edge, which the next path's steering waits for: the park node now carries the drain of a 4 um stack device instead of a 24 um one.
