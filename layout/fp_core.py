@@ -135,8 +135,8 @@ N_SWITCH = ("str_na str_nb str_nc crs_na crs_nb crs_nc park_nw park_ns1 park_nc1
 BLOCK_GAP = 2000
 LEFT_TRUNKS = ("EN", "INP", "INN")   # the others sit right of the switch block
 
-# Packed tracks go to the comparator first, nearest the paired group, then to
-# the steering logic, and the nets that run to the trunks last.
+# Packed tracks go to the comparator's nets first, nearest the paired group,
+# then to the steering logic, and to the other trunk nets last.
 FIRST = ["held", "held_b", "Q", "QB", "reset", "tail", "CK", "gate_mid", "hold_mid", "set_mid", "rst_mid", "EN"]
 APART = {frozenset(("held", "held_b"))}   # the SR latch's two sides, never on neighbouring tracks
 
@@ -150,14 +150,6 @@ def devices_of(index):
         table[name] = dict(kind=kind, w=round(float(width) * 1000), l=round(float(length) * 1000),
                            nf=int(fingers), d=drain, g=gate, s=source)
     return table
-
-
-def net_name(net, index):
-    if net in SUPPLIES or net in SHARED:
-        return net
-    if net in OWN_PORTS:
-        return f"{net}{index}"
-    return f"{net}.{index}"
 
 
 class Drawing:
@@ -483,7 +475,7 @@ def draw(out):
                 if net in SHARED and trunks[net] in xs:
                     art.via(trunks[net], y)
                 if net in OWN_PORTS and (side == "n" or net not in where["n"]):
-                    art.text(MET1_TEXT, net_name(net, index), min(xs), y)
+                    art.text(MET1_TEXT, f"{net}{index}", min(xs), y)
         for (side, net), x in one["bridges"].items():
             if net in grouped:
                 art.riser(x, near["n"], near[side], (where["n"][net], where[side][net]))

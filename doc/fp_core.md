@@ -51,6 +51,15 @@ From `signoff run signoff/core.toml -j 2`:
 
 The core bench (`benches/core.sp`) drives each comparator clock through the phase generator's last two stages and each window through its EN gate and driver. The four comparators decide in turn, one master period apart, on a 1 mV input behind 300 Ohm that changes sign every four periods. Each comparator is loaded by its own switch slice, its fp_dacres legs and 35 fF at Q, and the virtual grounds are held at 0.6 V through 200 Ohm. The delay of each comparator is the later of its Q and QB edges after opposite decisions. The four delays agree within 0.5 ps.
 
+The same bench outside the sign-off, extracted, at the other corners of the configuration:
+
+| Corner | Result |
+|---|---|
+| tt | 1.726 ns, all four within 0.3 ps |
+| ff_hot | comparator 3 misses both decisions, the others take 2.04 to 2.20 ns |
+
+The slow ff_hot decisions come from a systematic offset. A ramp run of the ff_hot netlist (comparator 0 clocked every period, differential input rising about 0.4 mV a period) put its trip point between +1.19 and +1.61 mV, so 1 mV is below it there. xn couples 0.15 fF more to tail than xp does (3.54 against 3.39 fF), and tail rises at the start of every decision, which favours outn. This is open and listed in `signoff/pending` as core-offset. It is small against the pair's own offset sigma (5.3 mV), which the loop shapes, but the bench needs it below 1 mV at every corner.
+
 Extracted wiring of the comparator nets, ss_hot netlist of the same run:
 
 | Net | fF | Net | fF |
