@@ -5,7 +5,7 @@ WAKE    := build/signoff/fourpath.sim.wake/spec/wake/tt
 CORNER  ?= tt
 PYTHON_EXE ?= python3
 
-.PHONY: all deps build layout picture test run sine signoff logic-leakage clean
+.PHONY: all deps build layout picture test run sine crossings signoff logic-leakage clean
 
 all: build
 
@@ -39,6 +39,18 @@ run: build
 # 17.6 us of the whole circuit, so it stays outside the sign-off.
 sine: build
 	$(SIGNOFF) sim $(CONFIG) sine --corner $(CORNER)
+
+# CROSSING CORNERS
+# Each block's shortest bench once at the corners of crossings/crossings.toml. The
+# figures go to build/crossings.log, and every bench runs even after a failure.
+CROSSING_CORNERS := ss_cold_high_rc ff_hot_low_supply ff_cold_high_rc
+CROSSING_BENCHES := stability startup int2step phases comparator testgate
+
+crossings: build
+	@rm -f build/crossings.log; status=0; \
+	for corner in $(CROSSING_CORNERS); do for bench in $(CROSSING_BENCHES); do \
+	  $(SIGNOFF) sim crossings/crossings.toml $$bench --corner $$corner >> build/crossings.log 2>&1 || status=1; \
+	done; done; cat build/crossings.log; exit $$status
 
 signoff: build
 	$(SIGNOFF) run $(CONFIG) -j $(JOBS)

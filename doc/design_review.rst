@@ -3,9 +3,10 @@ Design review
 
 The plan was reviewed before design work by readers who had only the specification and
 the plan. Each finding below was worked as a concrete case and fixed in the plan before
-the first circuit was drawn. A second reading of the plan added cases R2-1 to R2-4. The
-last column names the bench or run that covers the finding, or says that it has not run
-yet and which part will cover it.
+the first circuit was drawn. A second reading of the plan added cases R2-1 to R2-4, and a
+reading of the first circuit's netlists and benches added R3-1 to R3-9. The last column
+names the bench or run that covers the finding, or says that it has not run yet and which
+part will cover it.
 
 .. list-table::
    :header-rows: 1
@@ -118,8 +119,9 @@ yet and which part will cover it.
      - The core gets a configuration of kind analog with its layout script, DRC, LVS and
        extraction, and its ``[[cell]]`` layout key in the models configuration, so both
        benches simulate the extracted netlist.
-     - not yet built: the layout of ``fp_core``; both rows are printed as schematic figures
-       until then
+     - ``signoff/core.toml`` (DRC, LVS, extraction and ``core_delay`` on the drawn core);
+       ``signoff/fourpath.toml`` still simulates the schematic core, so both rows are
+       printed as schematic figures until it takes the extracted one
    * - R2-2
      - The test-mode bench drove the pins only 50 mV off balance, which moves the count by
        less than the 64 +- 4 window even when the test gates never close.
@@ -133,12 +135,81 @@ yet and which part will cover it.
      - major
      - The kit's parameters give RC 0.73 of nominal at low R and C and -40 C. The model is to
        run there with fast and slow transistors, and the coefficients recentred if it misses.
-     - not yet built: the model
+     - the lock's ss_cold corner now has low R and C (RC 0.73); the capacitors are centred
+       for RC 0.9 after ``scripts/loopcalc.py``; the model is not yet built
    * - R2-4
      - The SNDR budget counted path mismatch at one sigma; a two-sigma part misses 62 dB.
      - major
      - Rdac1 and Rin sized for 0.06% sigma each; window width to 2.3 ps sigma; a longer
        mismatch sweep of the model as a make target.
      - ``fp_dacres`` and ``fp_input`` sizes (0.06% each from the kit's coefficients); a
-       10-seed mismatch run of ``phases`` at tt outside the sign-off gave 2.7 ps rms of
-       window width, still above 2.3 ps; the model sweep is not yet built
+       10-seed mismatch run of ``phases`` at tt outside the sign-off gave 2.60 ps rms of
+       window width with the new fp_phases and the earlier fp_fbswitch (2.7 ps before),
+       still above 2.3 ps; the model sweep is not yet built
+   * - R3-1
+     - INT2's loop crossed over at 40 MHz and its 200 x 1 um pair hung about as much
+       capacitance on each virtual ground as C2, so an Rdac2 current step reached only 8 to
+       18% of Rz x dI plus the C2 ramp by the next comparator sample, 3 ns later.
+     - blocker
+     - fp_ota rebuilt around a 200 x 0.35 um pair on a 600 uA tail, and an 85 fF Cz across
+       each Rz against the pole that Rz makes with the virtual-ground capacitance. The loop
+       now crosses over at 239 to 345 MHz. The share is 92.7% at tt, 92.9% at ss_cold and
+       87.8% at ss_hot (first attempt).
+     - project row ``int2_step_share`` (``int2step`` bench), pending at ss_hot and ff_hot;
+       ``stability``; ``make sine``
+   * - R3-2
+     - The comparator clocks led their windows by 4.45 to 4.77 ns, while kp and k2 are set
+       for T/2 (3.91 ns).
+     - major
+     - The counter steps on the falling edge, the retiming stages are latches, and each
+       comparator clock passes a delay chain that stands for the window chain. The lead is
+       3.76 to 3.88 ns at the four corners with the trimmed fp_fbswitch.
+     - project row ``comparator_clock_lead`` (``phases``, at most 200 ps from T/2)
+   * - R3-3
+     - The retiming flops were not cleared while EN was low, so W0 and W2 could open
+       together when EN rose before the first clock edge (9.3 ns in the bench on the old
+       cell).
+     - major
+     - The retiming latches are cleared by EN, and the counter is cleared to 00 in its
+       masters.
+     - project row ``powerup_window_overlap`` (``phases``, second transient started with
+       two stages high)
+   * - R3-4
+     - One whole-circuit run cost about 700 s of one core, and the sign-off 389
+       core-minutes, too much for a 2-core machine.
+     - blocker
+     - KLU and a 1 ns largest step in every whole-circuit deck, the power-down bench from
+       2 us plain to 1.5 us. fp_phases went from 222 to 210 devices and fp_fbswitch from 64
+       to 62, so the cut by device count is small. The 2.5 times target is not met.
+     - density at tt before and after (README); CI log
+   * - R3-5
+     - ``test_gate_resistance`` drove only the INP gate.
+     - minor
+     - The testgate bench drives both pins, INN from 0.3 V, and prints the worse gate.
+     - ``testgate`` (85.4 and 84.8 Ohm at ss_hot)
+   * - R3-6
+     - The stability bench loaded each virtual ground with one path only, and the phases
+       bench left out fp_top's window and clock-line loads.
+     - minor
+     - stability holds all four slices with their legs and fp_core's bus wires, and phases
+       is one plain deck with fp_top's 15 fF on every window and clock line.
+     - ``stability``, ``phases``
+   * - R3-7
+     - fp_ota1 was never run in ``.noise``.
+     - minor
+     - Not done yet. The model takes ``.noise`` of both OTAs.
+     - not yet built: the model
+   * - R3-8
+     - A -6 dBFS sine gave 57.4 dB at tt, 60.4 dB at ss_hot and 40.5 dB at ss_cold, against
+       67.6 dB for the plan's NTF scored the same way.
+     - blocker
+     - INT2 and lead fixes (R3-1, R3-2), and the capacitors centred for RC 0.9 of nominal
+       after the behavioural loop calculation (``scripts/loopcalc.py``). No in-band NTF
+       zero has been added.
+     - ``make sine`` at tt, ss_hot and ss_cold (``doc/sine.md``)
+   * - R3-9
+     - The power-down bench averaged 100 to 300 ns, while the circuit was still settling.
+     - minor
+     - The figure is the average from 1.0 to 1.5 us, and the 0.5 us before it is printed
+       beside it.
+     - ``powerdown`` (0.564 uA at ff_hot, 0.567 uA the 0.5 us before)

@@ -1,0 +1,28 @@
+# Sine runs on the whole circuit
+
+The DC rows show that the loop settles to the right ones density, but not that it follows a moving input with the noise shaping that the coefficients promise. `make sine CORNER=name` runs the whole circuit (schematic, no noise) with a -6 dBFS, 187.5 kHz sine from EN rising and scores the 2048 bits after 1.5 us with `scripts/sndr.py`. The tone makes three whole cycles in the record, so a Hann window puts it in three bins, and the band is the 16 bins up to 1 MHz. About 17.6 us of the whole circuit takes close to two hours of one core, so the runs stay outside the sign-off.
+
+The targets are at least 64 dB at tt and at least 62 dB at ss_hot and ss_cold. The same scoring of the plan's NTF as an ideal loop gives 67.6 dB.
+
+## Results
+
+| Design | tt | ss_hot | ss_cold |
+|---|---|---|---|
+| First circuit, commit c64849b | 59.4 dB | not run | 43.4 dB |
+
+Each figure is one `make sine` run of the schematic at that commit (`signoff sim` of the sine bench, KLU and a 1 ns largest step). The first circuit at ss_hot was not run, to spare a core for the design work.
+
+## Behavioural loop
+
+`scripts/loopcalc.py` simulates the loop with the components' loop values, each integrator behind a first-order lag, and the comparator clock lead. It has no noise and no mismatch. The figures below are its output for the commands shown, with INT1's lag at 2.5 ns throughout.
+
+| Case | RC 0.73 | RC 1.0 | RC 1.33 |
+|---|---|---|---|
+| First circuit: INT2 lag 4 ns, lead 4.6 ns, centre 1.05, 2048 bits at 187.5 kHz | 25.8 dB | 53.4 dB | 62.6 dB |
+| INT2 lag 1.3 ns, lead T/2, centre 1.05, 16384 bits near 100 kHz | 58.8 dB | 72.3 dB | 66.6 dB |
+| INT2 lag 1.3 ns, lead T/2, centre 0.9, 16384 bits near 100 kHz | 66.1 dB | 67.5 dB | 65.8 dB |
+| INT2 lag 1.3 ns, lead T/2, centre 0.9, 2048 bits at 187.5 kHz | 64.7 dB | 71.5 dB | 65.8 dB |
+
+The first row follows the pattern of the transistor runs. With a fast INT2 and the right lead the loop is still closest to instability at the lowest RC, so the capacitors are now sized for RC 0.9 of nominal (C1 = 1.933 pF, C2 = 0.556 pF).
+
+    python3 scripts/loopcalc.py --rc 0.73 1.0 1.33 --centre 0.9 --tau1 2.5e-9 --tau2 1.3e-9
