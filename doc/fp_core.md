@@ -58,7 +58,7 @@ The same bench outside the sign-off, extracted, at the other corners of the conf
 | tt | 1.726 ns, all four within 0.3 ps |
 | ff_hot | comparator 3 misses both decisions, the others take 2.04 to 2.20 ns |
 
-The slow ff_hot decisions come from a systematic offset. A ramp run of the ff_hot netlist (comparator 0 clocked every period, differential input rising about 0.4 mV a period) put its trip point between +1.19 and +1.61 mV, so 1 mV is below it there. xn couples 0.15 fF more to tail than xp does (3.54 against 3.39 fF), and tail rises at the start of every decision, which favours outn. This is open and listed in `signoff/pending` as core-offset. It is small against the pair's own offset sigma (5.3 mV), which the loop shapes, but the bench needs it below 1 mV at every corner.
+The slow ff_hot decisions come from a shifted trip point. A ramp run of the ff_hot netlist (comparator 0 clocked every period, differential input rising about 0.4 mV a period) put it between +1.19 and +1.61 mV, so 1 mV is below it there. Its cause is not found (`doc/failures/fp_core-layout-ff-offset.md`), and it is listed in `signoff/pending` as core-offset. It is small against the pair's own offset sigma (5.3 mV), which the loop shapes, but the bench needs it below 1 mV at every corner.
 
 Extracted wiring of the comparator nets, ss_hot netlist of the same run:
 
@@ -79,7 +79,7 @@ LVS refuses ideal elements, so the wire estimates no longer sit inside fp_core, 
 | reset 2 fF, tail, xp, xn 3 fF, outp, outn 2 fF | fp_comparator | fp_comparator_wires, XWCMP0 to XWCMP3 in fp_top |
 | straightn, crossn, parkn, straightp, crossp, parkp 3 fF | fp_fbswitch | fp_fbswitch_wires, XWSW0 to XWSW3 in fp_top |
 
-Note that the comparator, phases and stability benches instantiate the schematic slices directly and carry no inner estimates now. Each needs one fp_comparator_wires or fp_fbswitch_wires line per slice to keep its old loads. When fp_core is simulated from its extracted netlist, the XWCMP and XWSW lines in fp_top must go, because those hierarchical names no longer exist there.
+Note that the comparator, phases and stability benches instantiate the schematic slices directly and carry no inner estimates now. Each needs one fp_comparator_wires or fp_fbswitch_wires line per slice to keep its old loads. Without them the comparator bench gives 1.537 ns at ss_hot instead of 1.613 ns, and the phases bench a 3.45% gap instead of 3.48% (schematic, `signoff sim`). When fp_core is simulated from its extracted netlist, the XWCMP and XWSW lines in fp_top must go, because those hierarchical names no longer exist there.
 
 ## Feedback switch slice
 
