@@ -58,7 +58,7 @@ The same bench outside the sign-off, extracted, at the other corners of the conf
 | tt | 1.726 ns, all four within 0.3 ps |
 | ff_hot | comparator 3 misses both decisions, the others take 2.04 to 2.20 ns |
 
-The slow ff_hot decisions come from a shifted trip point. A ramp run of the ff_hot netlist (comparator 0 clocked every period, differential input rising about 0.4 mV a period) put it between +1.19 and +1.61 mV, so 1 mV is below it there. Its cause is not found (`doc/failures/fp_core-layout-ff-offset.md`), and it is listed in `signoff/pending` as core-offset. It is small against the pair's own offset sigma (5.3 mV), which the loop shapes, but the bench needs it below 1 mV at every corner.
+The slow ff_hot decisions come from a memory of the last bit. Ramp runs of the ff_hot netlist (comparator 0 clocked every period, differential input moving about 0.4 mV a period) put the trip point between +1.19 and +1.61 mV after low decisions and between -0.65 and -0.99 mV after high ones, so 1 mV after the opposite bit is too little there. Its cause is not fully found (`doc/failures/fp_core-layout-ff-offset.md`), and it is listed in `signoff/pending` as core-offset. It is small against the pair's own offset sigma (5.3 mV), which the loop shapes, but the bench needs it below 1 mV at every corner.
 
 Extracted wiring of the comparator nets, ss_hot netlist of the same run:
 

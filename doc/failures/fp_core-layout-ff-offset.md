@@ -2,6 +2,9 @@
 
 The signed-off core passes core_delay at ss_hot (2.445 ns), but the core bench run at ff_hot, outside the sign-off, found comparator 3 missing both decisions and the other three taking 2.04 to 2.20 ns, slower than at tt. A ramp run of the ff_hot netlist (comparator 0 clocked every period, the differential input rising about 0.4 mV a period) put its trip point between +1.19 and +1.61 mV.
 
-The cause is not found yet. xp and xn have the same area and perimeter on every layer and the same junction areas, and their shapes lie equally close to tail within 2.5 um. The extraction still gives 0.15 fF more from tail to xn than to xp, but adding that 0.15 fF between xp and tail in the ff_hot netlist did not bring the trip point below +1.61 mV, so that imbalance is not what shifts it. The ramp cannot tell an offset from a memory of the last decision, since every step there follows a low decision.
+The cause is not fully found. A second ramp, falling, kept Q high down to -0.65 mV and turned it low at -0.99 mV. The two trip points sit about +0.3 mV either side of a centre, 1.1 mV apart each way, so the comparator mostly remembers its last decision at ff_hot, while the schematic comparator bench decides 1 mV after the opposite bit at every corner.
 
-Not fixed. The next step is a ramp in both directions at ff_hot on the extracted and on the schematic core, to separate offset from hysteresis, and then a look at the nets that hold the last bit (held, held_b, Q, QB) near the StrongARM. The open item is core-offset in signoff/pending.
+- xp and xn have the same area and perimeter on every layer and the same junction areas, and their shapes lie equally close to tail within 2.5 um. Adding the extracted 0.15 fF tail imbalance between xp and tail in the netlist did not move the rising trip point below +1.61 mV.
+- A likely path for the memory is the SR latch: while both StrongARM outputs rise, the latch node that holds a one dips, and its wiring couples back into outp or outn (0.40 fF from held_b to outp, 0.52 fF from held to outn). Spacing the gate and drain risers of set_n and rst_n cut these to 0.29 and 0.41 fF but moved both trip points down by about 1 mV instead of closing them, so that drawing was not kept.
+
+Not fixed. The next steps are ramps in both directions on the schematic core at ff_hot, to see how much memory the circuit has before wiring, and then shields between the latch nets and the StrongARM outputs. The open item is core-offset in signoff/pending.
