@@ -7,4 +7,6 @@ The cause is not fully found. A second ramp, falling, kept Q high down to -0.65 
 - xp and xn have the same area and perimeter on every layer and the same junction areas, and their shapes lie equally close to tail within 2.5 um. Adding the extracted 0.15 fF tail imbalance between xp and tail in the netlist did not move the rising trip point below +1.61 mV.
 - A likely path for the memory is the SR latch: while both StrongARM outputs rise, the latch node that holds a one dips, and its wiring couples back into outp or outn (0.40 fF from held_b to outp, 0.52 fF from held to outn). Spacing the gate and drain risers of set_n and rst_n cut these to 0.29 and 0.41 fF but moved both trip points down by about 1 mV instead of closing them, so that drawing was not kept.
 
-Not fixed. The next steps are ramps in both directions on the schematic core at ff_hot, to see how much memory the circuit has before wiring, and then shields between the latch nets and the StrongARM outputs. The open item is core-offset in signoff/pending.
+The same two ramps on the schematic core (the core bench with --schematic, no wiring) trip between +0.08 and +0.50 mV rising and between -0.08 and -0.50 mV falling at ff_hot, so the circuit alone remembers at most 0.5 mV and the drawn wiring adds the rest.
+
+Not fixed. The next step is to shield the latch nets (held, held_b) from the StrongARM outputs and recheck both ramps at ff_hot. The open item is core-offset in signoff/pending.
