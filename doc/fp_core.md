@@ -11,7 +11,7 @@ The four slices are stacked 0.5 um apart, all in the same orientation. Each slic
 - The comparator block on the left. Its rows run outward from the comparator's centre line, and its PMOS row sits low, so its channel is 26 track levels tall.
 - The switch block on the right, 2 um further on. Its channel is taller, and its PMOS row and VDD rail sit above the comparator's, so the rail runs over the comparator to the trunk.
 
-Every device is drawn by one function: fingers of at most 3 um (NMOS row) or 4 um (PMOS row), the gate bar and its contacts on the channel side, and the source and drain straps on met1 beyond the far edge of the diffusion. A terminal on a supply joins the rail directly. Every other terminal has its own met2 column, which rises into the channel to a met1 track. A net with pins in both rows has an NMOS-side track, a PMOS-side track and a met2 bridge between them in its own block. Tracks are packed first-fit, the comparator's nets nearest the rows, and the two sides of the SR latch (held, held_b) are never put on neighbouring tracks.
+Every device is drawn by one function: fingers of at most 3 um (NMOS row) or 4 um (PMOS row), the gate bar and its contacts on the channel side, and the source and drain straps on met1 beyond the far edge of the diffusion. A terminal on a supply joins the rail directly. Every other terminal has its own met2 column, which rises into the channel to a met1 track. A net with pins in both rows has an NMOS-side track, a PMOS-side track and a met2 bridge between them in its own block. Tracks are packed first-fit, the comparator's nets nearest its paired groups, and the two sides of the SR latch (held, held_b) are never put on neighbouring tracks.
 
 Trunks on met2 run the full height: VSS, VDD, EN, INP and INN on the left, and VCM, G1P, G1N, G2P and G2N right of the switch block, so that the virtual-ground lines never cross a comparator.
 
