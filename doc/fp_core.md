@@ -11,7 +11,7 @@ The four slices are stacked 0.5 um apart, all in the same orientation. Each slic
 - The comparator block on the left. Its rows run outward from the comparator's centre line, and its PMOS row sits low, so its channel is 26 track levels tall.
 - The switch block on the right, 2 um further on. Its channel is taller, and its PMOS row and VDD rail sit above the comparator's, so the rail runs over the comparator to the trunk.
 
-Every device is drawn by one function: fingers of at most 3 um (NMOS row) or 4 um (PMOS row), the gate bar and its contacts on the channel side, and the source and drain straps on met1 beyond the far edge of the diffusion. A terminal on a supply joins the rail directly. Every other terminal has its own met2 column, which rises into the channel to a met1 track. A net with pins in both rows has an NMOS-side track, a PMOS-side track and a met2 bridge between them in its own block. Tracks are packed first-fit, the comparator's nets nearest the rows, and the two sides of the SR latch (held, held_b) are never put on neighbouring tracks.
+Every device is drawn by one function: fingers of at most 3 um (NMOS row) or 4 um (PMOS row), the gate bar and its contacts on the channel side, and the source and drain straps on met1 beyond the far edge of the diffusion. A terminal on a supply joins the rail directly. Every other terminal has its own met2 column, which rises into the channel to a met1 track. A net with pins in both rows has an NMOS-side track, a PMOS-side track and a met2 bridge between them in its own block. Tracks are packed first-fit, the comparator's nets nearest its paired groups, and the two sides of the SR latch (held, held_b) are never put on neighbouring tracks.
 
 Trunks on met2 run the full height: VSS, VDD, EN, INP and INN on the left, and VCM, G1P, G1N, G2P and G2N right of the switch block, so that the virtual-ground lines never cross a comparator.
 
@@ -58,7 +58,7 @@ The same bench outside the sign-off, extracted, at the other corners of the conf
 | tt | 1.726 ns, all four within 0.3 ps |
 | ff_hot | comparator 3 misses both decisions, the others take 2.04 to 2.20 ns |
 
-The slow ff_hot decisions come from a systematic offset. A ramp run of the ff_hot netlist (comparator 0 clocked every period, differential input rising about 0.4 mV a period) put its trip point between +1.19 and +1.61 mV, so 1 mV is below it there. xn couples 0.15 fF more to tail than xp does (3.54 against 3.39 fF), and tail rises at the start of every decision, which favours outn. This is open and listed in `signoff/pending` as core-offset. It is small against the pair's own offset sigma (5.3 mV), which the loop shapes, but the bench needs it below 1 mV at every corner.
+The slow ff_hot decisions come from a memory of the last bit. Ramp runs of the ff_hot netlist (comparator 0 clocked every period, differential input moving about 0.4 mV a period) put the trip point between +1.19 and +1.61 mV after low decisions and between -0.65 and -0.99 mV after high ones, so 1 mV after the opposite bit is too little there. Its cause is not fully found (`doc/failures/fp_core-layout-ff-offset.md`), and it is listed in `signoff/pending` as core-offset. It is small against the pair's own offset sigma (5.3 mV), which the loop shapes, but the bench needs it below 1 mV at every corner.
 
 Extracted wiring of the comparator nets, ss_hot netlist of the same run:
 
@@ -79,7 +79,7 @@ LVS refuses ideal elements, so the wire estimates no longer sit inside fp_core, 
 | reset 2 fF, tail, xp, xn 3 fF, outp, outn 2 fF | fp_comparator | fp_comparator_wires, XWCMP0 to XWCMP3 in fp_top |
 | straightn, crossn, parkn, straightp, crossp, parkp 3 fF | fp_fbswitch | fp_fbswitch_wires, XWSW0 to XWSW3 in fp_top |
 
-Note that the comparator, phases and stability benches instantiate the schematic slices directly and carry no inner estimates now. Each needs one fp_comparator_wires or fp_fbswitch_wires line per slice to keep its old loads. When fp_core is simulated from its extracted netlist, the XWCMP and XWSW lines in fp_top must go, because those hierarchical names no longer exist there.
+Note that the comparator, phases and stability benches instantiate the schematic slices directly and carry no inner estimates now. Each needs one fp_comparator_wires or fp_fbswitch_wires line per slice to keep its old loads. Without them the comparator bench gives 1.537 ns at ss_hot instead of 1.613 ns, and the phases bench a 3.45% gap instead of 3.48% (schematic, `signoff sim`). When fp_core is simulated from its extracted netlist, the XWCMP and XWSW lines in fp_top must go, because those hierarchical names no longer exist there.
 
 ## Feedback switch slice
 
