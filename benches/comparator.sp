@@ -1,4 +1,5 @@
 fp_comparator clock-to-output, held bit and supply charge in one core slice
+.include ../cells/fp_core.spice
 
 * SUPPLIES
 * The comparator has its own source so that its charge per decision can be
@@ -35,6 +36,8 @@ Rinn innsrc inn 300
 
 * DEVICE UNDER TEST
 Xcmp vddcmp 0 en ck inp inn q qb fp_comparator
+* inner wire estimates of the slices, by hierarchical name
+XWcmp 0 Xcmp.reset Xcmp.tail Xcmp.xp Xcmp.xn Xcmp.outp Xcmp.outn fp_comparator_wires
 
 * OUTPUT LOADS
 * One feedback switch slice with its legs, the DOUT mux and the D pin. The
@@ -55,6 +58,7 @@ Vwindow windowsrc 0 pulse(0 {vdd} 4.2n 100p 100p 7.3n 7.8125n)
 Xwindowgate windowsrc en windowb vdd 0 comparator_bench_nand2
 Xwindowdrive windowb window vdd 0 comparator_bench_inv wn=1 wp=2
 Xswitch vdd 0 en window q qb vcm l1p l1n l2p l2n g1p g1n g2p g2n fp_fbswitch
+XWswitch 0 Xswitch.straightn Xswitch.crossn Xswitch.parkn Xswitch.straightp Xswitch.crossp Xswitch.parkp fp_fbswitch_wires
 Xlegs 0 vrefp vrefn l1p l1n l2p l2n fp_dacres
 Cqmux q 0 15f
 Cqbmux qb 0 15f

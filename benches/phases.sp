@@ -1,4 +1,5 @@
 fp_phases loaded by four fp_comparator and four fp_fbswitch slices
+.include ../cells/fp_core.spice
 
 * SUPPLY AND INPUTS
 * The power-up run moves the first clock edge to after EN rises.
@@ -48,9 +49,14 @@ Cck3 ck3 0 15f
 
 * COMPARATORS
 Xcomparator0 vdd 0 en ck0 inlow inhigh q0 qb0 fp_comparator
+* inner wire estimates of the slices, by hierarchical name
+XWcomparator0 0 Xcomparator0.reset Xcomparator0.tail Xcomparator0.xp Xcomparator0.xn Xcomparator0.outp Xcomparator0.outn fp_comparator_wires
 Xcomparator1 vdd 0 en ck1 inhigh inlow q1 qb1 fp_comparator
+XWcomparator1 0 Xcomparator1.reset Xcomparator1.tail Xcomparator1.xp Xcomparator1.xn Xcomparator1.outp Xcomparator1.outn fp_comparator_wires
 Xcomparator2 vdd 0 en ck2 inlow inhigh q2 qb2 fp_comparator
+XWcomparator2 0 Xcomparator2.reset Xcomparator2.tail Xcomparator2.xp Xcomparator2.xn Xcomparator2.outp Xcomparator2.outn fp_comparator_wires
 Xcomparator3 vdd 0 en ck3 inhigh inlow q3 qb3 fp_comparator
+XWcomparator3 0 Xcomparator3.reset Xcomparator3.tail Xcomparator3.xp Xcomparator3.xn Xcomparator3.outp Xcomparator3.outn fp_comparator_wires
 Cd0 q0 0 20f   $ D pin
 Cd1 q1 0 20f   $ D pin
 Cd2 q2 0 20f   $ D pin
@@ -58,12 +64,16 @@ Cd3 q3 0 20f   $ D pin
 
 * FEEDBACK SWITCH SLICES AND THEIR LEGS
 Xswitch0 vdd 0 en w0 q0 qb0 vcm l1p0 l1n0 l2p0 l2n0 g1p g1n g2p g2n fp_fbswitch
+XWswitch0 0 Xswitch0.straightn Xswitch0.crossn Xswitch0.parkn Xswitch0.straightp Xswitch0.crossp Xswitch0.parkp fp_fbswitch_wires
 Xdac0 0 vrefp vrefn l1p0 l1n0 l2p0 l2n0 fp_dacres
 Xswitch1 vdd 0 en w1 q1 qb1 vcm l1p1 l1n1 l2p1 l2n1 g1p g1n g2p g2n fp_fbswitch
+XWswitch1 0 Xswitch1.straightn Xswitch1.crossn Xswitch1.parkn Xswitch1.straightp Xswitch1.crossp Xswitch1.parkp fp_fbswitch_wires
 Xdac1 0 vrefp vrefn l1p1 l1n1 l2p1 l2n1 fp_dacres
 Xswitch2 vdd 0 en w2 q2 qb2 vcm l1p2 l1n2 l2p2 l2n2 g1p g1n g2p g2n fp_fbswitch
+XWswitch2 0 Xswitch2.straightn Xswitch2.crossn Xswitch2.parkn Xswitch2.straightp Xswitch2.crossp Xswitch2.parkp fp_fbswitch_wires
 Xdac2 0 vrefp vrefn l1p2 l1n2 l2p2 l2n2 fp_dacres
 Xswitch3 vdd 0 en w3 q3 qb3 vcm l1p3 l1n3 l2p3 l2n3 g1p g1n g2p g2n fp_fbswitch
+XWswitch3 0 Xswitch3.straightn Xswitch3.crossn Xswitch3.parkn Xswitch3.straightp Xswitch3.crossp Xswitch3.parkp fp_fbswitch_wires
 Xdac3 0 vrefp vrefn l1p3 l1n3 l2p3 l2n3 fp_dacres
 
 * STEERING ON

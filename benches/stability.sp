@@ -1,4 +1,5 @@
 * integrator loop stability
+.include ../cells/fp_core.spice
 .include ../cells/fp_int1.spice
 .include ../cells/fp_int2.spice
 .include ../cells/fp_ota.spice
@@ -70,12 +71,17 @@ Rwoff WOFFS WOFF 50
 Vbitlow BITLOW 0 0
 Vbithigh BITHIGH 0 {vdd}
 Xsw0 VDD 0 EN W0 BITLOW BITHIGH VCM L1P0 L1N0 L2P0 L2N0 VGP1 VGN1 VGP2 VGN2 fp_fbswitch
+* inner wire estimates of the slices, by hierarchical name
+XWsw0 0 Xsw0.straightn Xsw0.crossn Xsw0.parkn Xsw0.straightp Xsw0.crossp Xsw0.parkp fp_fbswitch_wires
 Xdac0 0 VREFP VREFN L1P0 L1N0 L2P0 L2N0 fp_dacres
 Xsw1 VDD 0 EN WOFF BITLOW BITHIGH VCM L1P1 L1N1 L2P1 L2N1 VGP1 VGN1 VGP2 VGN2 fp_fbswitch
+XWsw1 0 Xsw1.straightn Xsw1.crossn Xsw1.parkn Xsw1.straightp Xsw1.crossp Xsw1.parkp fp_fbswitch_wires
 Xdac1 0 VREFP VREFN L1P1 L1N1 L2P1 L2N1 fp_dacres
 Xsw2 VDD 0 EN WOFF BITLOW BITHIGH VCM L1P2 L1N2 L2P2 L2N2 VGP1 VGN1 VGP2 VGN2 fp_fbswitch
+XWsw2 0 Xsw2.straightn Xsw2.crossn Xsw2.parkn Xsw2.straightp Xsw2.crossp Xsw2.parkp fp_fbswitch_wires
 Xdac2 0 VREFP VREFN L1P2 L1N2 L2P2 L2N2 fp_dacres
 Xsw3 VDD 0 EN WOFF BITLOW BITHIGH VCM L1P3 L1N3 L2P3 L2N3 VGP1 VGN1 VGP2 VGN2 fp_fbswitch
+XWsw3 0 Xsw3.straightn Xsw3.crossn Xsw3.parkn Xsw3.straightp Xsw3.crossp Xsw3.parkp fp_fbswitch_wires
 Xdac3 0 VREFP VREFN L1P3 L1N3 L2P3 L2N3 fp_dacres
 CWW0 W0 0 15f  ; fp_top wire estimate
 CWWOFF WOFF 0 45f
@@ -88,9 +94,13 @@ Vckl CKL 0 0
 Rck0 CKH CK0 50
 Rck1 CKL CK1 50
 Xcmp0 VDD 0 EN CK0 OUTP2 OUTN2 Q0 QB0 fp_comparator
+XWcmp0 0 Xcmp0.reset Xcmp0.tail Xcmp0.xp Xcmp0.xn Xcmp0.outp Xcmp0.outn fp_comparator_wires
 Xcmp1 VDD 0 EN CK1 OUTP2 OUTN2 Q1 QB1 fp_comparator
+XWcmp1 0 Xcmp1.reset Xcmp1.tail Xcmp1.xp Xcmp1.xn Xcmp1.outp Xcmp1.outn fp_comparator_wires
 Xcmp2 VDD 0 EN CK1 OUTP2 OUTN2 Q2 QB2 fp_comparator
+XWcmp2 0 Xcmp2.reset Xcmp2.tail Xcmp2.xp Xcmp2.xn Xcmp2.outp Xcmp2.outn fp_comparator_wires
 Xcmp3 VDD 0 EN CK1 OUTP2 OUTN2 Q3 QB3 fp_comparator
+XWcmp3 0 Xcmp3.reset Xcmp3.tail Xcmp3.xp Xcmp3.xn Xcmp3.outp Xcmp3.outn fp_comparator_wires
 CQ0 Q0 0 20f
 CQB0 QB0 0 20f
 CQ1 Q1 0 20f

@@ -139,9 +139,9 @@ Cwin3 W3 VSS 5f   $ wire estimate
 * each clock leads its window by half a period at every corner. EN low holds
 * lateb high.
 Xlate1 countn late1 VDD VSS fp_phases_inv wn=0.42 wp=1
-Xlate2 late1 late2 VDD VSS fp_phases_inv wn=4 wp=8
+Xlate2 late1 late2 VDD VSS fp_phases_inv wn=3 wp=6
 Xlate3 late2 late3 VDD VSS fp_phases_inv wn=0.42 wp=1
-Xlate4 late3 late4 VDD VSS fp_phases_inv wn=4 wp=8
+Xlate4 late3 late4 VDD VSS fp_phases_inv wn=3 wp=6
 Xlate5 late4 late5 VDD VSS fp_phases_inv wn=0.42 wp=1
 Xlate6 late5 late6 VDD VSS fp_phases_inv wn=4 wp=8
 Xlate late6 EN lateb VDD VSS fp_phases_nand2 wn=6 wp=6   $ four clock gates
