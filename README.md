@@ -12,72 +12,99 @@ its own, so the feedback updates four times for every sample of a path. Rz in se
 the direct path that this half-period delay needs.
 
 ```
- INP/INN -> fp_input (Rin, dummy gates, test short) -> INT1 --R2--> INT2 (C2 + Rz) --> 4 x fp_comparator
-                                                        ^            ^                     |
-            4 x fp_dacres legs on VREFP/VREFN, steered straight, crossed or parked <--------+
+ INP/INN -> fp_input (Rin, dummy gates, test short) -> INT1 --R2--> INT2 (C2 + Rz || Cz) --> 4 x fp_comparator
+                                                        ^            ^                          |
+            4 x fp_dacres legs on VREFP/VREFN, steered straight, crossed or parked <-------------+
             by 4 x fp_fbswitch in their windows
- CLK -> fp_phases: NAND(EN) gate, Johnson counter, NOR decode, retiming flops, non-overlap
-        -> windows W0..W3, comparator clocks CK0..CK3, DOUT, GCLK -> rtl/fp_testmode.sv
+ CLK -> fp_phases: NAND(EN) gate, Johnson counter, NOR decode, retiming latches, non-overlap
+        -> windows W0..W3; comparator clocks CK0..CK3 through a delay that stands for the window chain
+        -> DOUT, GCLK -> rtl/fp_testmode.sv
 ```
+
+The four comparator slices and their feedback switches form fp_core, the drawn core
+(`layout/fp_core.py`, described in `doc/fp_core.md`).
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone (`signoff run
-signoff/fourpath.toml` on 8 cores, 2026-12-23). Every block is simulated from its SPICE schematic
-with estimated wire loads; nothing is drawn or extracted yet. Worst values are over the corners that
-the row names, and over both mismatch samples where the row has them. The rows marked `signoff sim`
-come from `signoff sim` at the four corners after that run, once the stability and phases benches
-loaded the integrators and switches with the real fp_input and fp_dacres cells in place of copied
-resistor sizes.
+The figures below are schematic unless marked extracted. Each names the run that made it.
+`signoff sim` runs are single benches at one corner, and the clean-clone `.ci/run` runs the
+whole sign-off. Worst values are over the corners that the row names, and over both mismatch
+samples where the row has them.
 
-| Row | Limit | Worst | Corners | Netlist |
+| Row | Limit | Worst | Corners | Run |
 |---|---|---|---|---|
-| Ones in 128 bits after 1.5 us, +0.5 of full scale | 91 to 101 | 95 (95 to 96) | tt, ss_hot, ss_cold, ff_hot | schematic |
-| Same, after 500 ns (stretch) | 91 to 101 | 95 (95 to 96) | every corner | schematic |
-| Active power, 1.8 V, 27 C | at most 8 mW | 2.11 mW | tt | schematic |
-| Power-down current, clock running | at most 10 uA | 0.43 uA | ff_hot | schematic |
-| Ones-density error at -0.5, 0, +0.5, 192 bits | at most 3% of span | 1.56% | every corner, 2 samples | schematic core (the row wants the extracted core) |
-| Comparator clock to output, 1 mV | at most 2.5 ns | 1.61 ns | ss_hot | schematic (the row wants extraction) |
-| Test-mode count, d_cosim logic | 60 to 68 | 63 to 65 | every corner, 2 samples | schematic |
-| Window overlap at the switch gates | at most 0 ps | 0 ps | every corner | schematic |
-| Longest window gap | at most 10% of a window | 4.50% | every corner | schematic, `signoff sim` |
-| INT1, INT2 differential phase margin | at least 60 deg | 77.1 and 65.0 deg | every corner | schematic, `signoff sim` |
-| INT1, INT2 common-mode phase margin | at least 45 deg | 90.5 and 68.9 deg | every corner | schematic, `signoff sim` |
-| Bias start-up from zero current | at most 500 ns | 186 ns | every corner | schematic |
-| Test-gate on-resistance (project row) | at most 100 Ohm | 86 Ohm | every corner | schematic |
+| Ones in 128 bits after 1.5 us, +0.5 of full scale | 91 to 101 | see the CI log | tt, ss_hot, ss_cold, ff_hot | clean-clone `.ci/run` |
+| Same, after 500 ns (stretch) | 91 to 101 | see the CI log | every corner | clean-clone `.ci/run` |
+| Active power, 1.8 V, 27 C | at most 8 mW | see the CI log | tt | clean-clone `.ci/run` |
+| Power-down current, clock running, 1.0 to 1.5 us | at most 10 uA | 0.564 uA | ff_hot | `signoff sim`, commit 8a56501 |
+| Ones-density error at -0.5, 0, +0.5, 192 bits | at most 3% of span | see the CI log | every corner, 2 samples | clean-clone `.ci/run`, schematic core (the row wants the extracted core) |
+| Comparator clock to output, 1 mV | at most 2.5 ns | 1.633 ns | ss_hot | `signoff sim`, schematic slice (the row wants extraction) |
+| Test-mode count, d_cosim logic | 60 to 68 | see the CI log | every corner, 2 samples | clean-clone `.ci/run` |
+| Window overlap at the switch gates | at most 0 ps | 0 ps | every corner | `signoff sim` |
+| Longest window gap | at most 10% of a window | 3.49% | every corner | `signoff sim` |
+| INT1 differential phase margin | at least 60 deg | 77.3 deg | every corner | `signoff sim` |
+| INT2 differential phase margin | at least 60 deg | 59.8 deg at ss_cold (missed) | every corner | `signoff sim` |
+| INT1, INT2 common-mode phase margin | at least 45 deg | 93.9 and 67.9 deg at ss_cold | every corner | `signoff sim` |
+| Bias start-up from zero current | at most 500 ns | 176 ns | every corner | `signoff sim` |
+| Test-gate on-resistance, worse of the two gates (project row) | at most 100 Ohm | 85.4 Ohm | every corner | `signoff sim` |
+| INT2 step share at 3 ns (project row) | at least 90% | 88.3% at ss_hot (missed) | every corner | `signoff sim` |
+| Comparator clock lead, distance from T/2 (project row) | at most 200 ps | see below | every corner | `signoff sim` |
+| Window overlap from power-up, two latches set (project row) | at most 0 ps | 0 ps | every corner | `signoff sim` |
+| core_delay, four comparators of the drawn core, 1 mV | at most 2.5 ns | 2.445 ns, extracted | ss_hot | `signoff run signoff/core.toml` |
 | SNDR, -6 dBFS, 100 kHz, 1 MHz band | at least 62 dB | not built | | model |
 | Model against transistors, ones density | at most 2.5% | not built | tt | model |
 | Test-logic bench, reset test, flow | | not built | | |
 
 The test logic is outside the transistor runs. Its power-down leakage is 0.53 uA from the kit's
 sky130_fd_sc_hd ff_100C_1v95 Liberty after a plain synthesis (`make logic-leakage`, OpenSTA's
-`report_power`), so the whole part draws about 0.96 uA against 10 uA.
+`report_power`), so the whole part draws about 1.1 uA against 10 uA.
+
+The drawn core passes DRC (KLayout deck and Magic's full rules), matches LVS (372 devices, 38
+ports) and is extracted for capacitance in `signoff/core.toml`. `signoff/fourpath.toml` still
+simulates the schematic core, so density_error and comparator_delay are schematic figures.
+At ff_hot the drawn comparators keep a memory of their last bit of about 1.1 mV (extracted, outside
+the sign-off), so 1 mV after the opposite bit does not always decide there.
 
 No noise estimate of the modulator has been made yet. A `.noise` run of the open-loop fp_ota during
 design (schematic, outside the sign-off) gave 13 to 15 nV/rtHz from 1 to 10 MHz, against 8 nV/rtHz
-in the plan's budget.
+in the plan's budget. That was the first fp_ota, before INT2's OTA was rebuilt.
 
-One whole-circuit run of 3.1 us (the density bench at tt) takes about 700 s of one core, and
-the whole `.ci/run` took 54 minutes on 8 cores (389 core-minutes in ngspice). On a
-machine with 2 cores the same run would exceed CI's 120 minutes, so later work must cut the cost of
-a whole-circuit run (device count of fp_phases and fp_fbswitch, time step) before more rows are added.
+### Sine runs
 
-What is not met or not built is listed, with its reason, in `signoff/pending`.
+`make sine CORNER=name` scores a -6 dBFS, 187.5 kHz sine over 1 MHz on the 2048 bits after
+1.5 us (`doc/sine.md`). The targets are 64 dB at tt and 62 dB at ss_hot and ss_cold.
+
+| Design | tt | ss_hot | ss_cold |
+|---|---|---|---|
+| First circuit, commit c64849b | 59.4 dB | not run | 43.4 dB |
+
+### Cost of a whole-circuit run
+
+The whole-circuit decks use KLU and a largest time step of 1 ns. On the first circuit this took
+a density run at tt from more than 1,596 s of CPU (stopped at the 30-minute limit) to 1,353 s, on
+this machine with six other runs beside it. fp_phases went from 222 to 210 devices and
+fp_fbswitch from 64 to 62, so device count gives little. A 400 ns profile of the first circuit
+(schematic, ngspice's own counts) spent 63% of its time in device evaluation, with 138 accepted
+time points a master period, most of them in the edge bursts after each clock edge. The 2.5
+times cut that a 2-core machine needs is not reached, and stands in `signoff/pending`.
 
 ## Design notes
 
-- The loop values follow the plan's coefficient table with RC centred at 1.05 of nominal: Rin =
-  Rdac1 = 20 kOhm, C1 = 1.657 pF, R2 = 32.7 kOhm, C2 = 0.476 pF in series with Rz = 9.2 kOhm,
-  Rdac2 = 76.5 kOhm. Rin and Rdac1 are 4.4 um wide for 0.06% sigma each.
+- The loop values follow the plan's coefficient table with the capacitors centred for RC 0.9 of
+  nominal: Rin = Rdac1 = 20 kOhm, C1 = 1.933 pF, R2 = 32.7 kOhm, C2 = 0.556 pF in series with
+  Rz = 9.2 kOhm, Rdac2 = 76.5 kOhm. The behavioural loop calculation (`scripts/loopcalc.py`,
+  `doc/sine.md`) put the lowest RC (0.73, ss_cold) closest to instability with the OTAs' lag,
+  where the old centring of 1.05 was set for a range of 0.79 to 1.33.
+- Rin and Rdac1 are 4.4 um wide for 0.06% sigma each.
 - No switch passes a reference level. Each leg is tied to VREFP or VREFN and steered at its
   virtual-ground end, straight, crossed or parked at VCM, so no resistor end floats.
-- INT1 runs its own OTA, fp_ota1, at about twice the current of INT2's fp_ota. INT1 passes the whole
-  leg current through C1, while INT2's phase margin with Rz limits fp_ota's transconductance. In a
-  900 ns whole-circuit transient at tt during design (schematic), the virtual ground of INT1 still
-  moved about 50 mV in windows where input and feedback legs add.
-- The comparator clocks rise 4.45 to 4.77 ns before their windows open (phases bench at the four
-  corners during design, schematic), not half a period, because the window chain is longer than the clock chain. The model must take these
-  figures.
+- INT1 runs its own OTA, fp_ota1. INT2's fp_ota was rebuilt for the half-period direct path: a
+  200 x 0.35 um lvt pair on a 600 uA tail, and an 85 fF cap across each Rz against the pole that
+  Rz makes with the virtual-ground capacitance. Its loop crosses over at 239 to 345 MHz, and it
+  draws 1.32 mA at tt (`doc/failures/fp_ota-int2-slow-direct-path.md`).
+- The comparator clocks pass a delay chain that stands for the window chain, so each leads its
+  window by close to half a period at every corner (`doc/failures/fp_phases-clock-lead.md`). The
+  retiming latches and the counter are cleared by EN.
 
 ## Pins
 
@@ -97,22 +124,30 @@ What is not met or not built is listed, with its reason, in `signoff/pending`.
 ## Use
 
 The project needs ngspice 45 with d_cosim and Icarus's libvvp, Icarus Verilog, Python 3 with
-NumPy and pytest, the sky130A kit under `$PDK_ROOT`, and `signoff`, the project's sign-off tool.
-Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off.
+NumPy and pytest, KLayout's Python module (`$PYTHON_EXE`) for the drawn core, the sky130A kit
+under `$PDK_ROOT`, and `signoff`, the project's sign-off tool. Only a `signoff run` whose last
+line is `SIGNOFF PASS` is signed off.
 
-    make run     # the whole modulator at tt: ones count, then the 128 bits after 1.5 us
-    make test    # unit tests of the bitstream measurement
+    make run        # the whole modulator at tt: ones count, then the 128 bits after 1.5 us
+    make test       # unit tests of the bitstream and SNDR measurements
+    make layout     # build/gds/fp_core.gds from layout/fp_core.py (part of make build)
+    make picture    # doc/fp_core-layout.png
+    make sine CORNER=ss_cold    # the whole circuit on a sine, scored for SNDR (about two hours)
+    make crossings  # each block's shortest bench at the crossing corners
 
-`make signoff` runs `signoff run signoff/fourpath.toml` on every core, and `.ci/run` does all of
-it from a clean clone.
+`make signoff` runs `signoff run signoff/fourpath.toml` on every core, and `.ci/run` runs every
+configuration in `signoff/` from a clean clone.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| `cells/` | one SPICE subcircuit for each block; `fp_int1`, `fp_int2`, `fp_core` and `fp_top` are the levels above the leaf cells |
-| `benches/` | ngspice decks, one for each bench of `signoff/fourpath.toml` |
+| `cells/` | one SPICE subcircuit for each block; `fp_int1`, `fp_int2`, `fp_core` and `fp_top` are the levels above the leaf cells, and `fp_core.spice` also holds the wire estimates of the schematic slices |
+| `layout/` | the klayout.db script of the drawn core and its picture |
+| `benches/` | ngspice decks, one for each bench of `signoff/fourpath.toml` and `signoff/core.toml` |
 | `rtl/` | the test-mode logic |
-| `scripts/` | the bitstream measurement |
-| `signoff/` | the sign-off configuration, its locked limits and the pending list |
-| `doc/` | the design review table and the design failures met |
+| `scripts/` | the bitstream and SNDR measurements, and the behavioural loop calculation |
+| `signoff/` | the sign-off configurations, their locked limits and the pending list |
+| `crossings/` | the configuration of the crossing corners, outside the sign-off |
+| `tests/` | unit tests, their cases and the planted faults |
+| `doc/` | the design review table, the drawn core, the sine runs, the crossings and the design failures met |

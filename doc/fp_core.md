@@ -79,7 +79,7 @@ LVS refuses ideal elements, so the wire estimates no longer sit inside fp_core, 
 | reset 2 fF, tail, xp, xn 3 fF, outp, outn 2 fF | fp_comparator | fp_comparator_wires, XWCMP0 to XWCMP3 in fp_top |
 | straightn, crossn, parkn, straightp, crossp, parkp 3 fF | fp_fbswitch | fp_fbswitch_wires, XWSW0 to XWSW3 in fp_top |
 
-Note that the comparator, phases and stability benches instantiate the schematic slices directly and carry no inner estimates now. Each needs one fp_comparator_wires or fp_fbswitch_wires line per slice to keep its old loads. Without them the comparator bench gives 1.537 ns at ss_hot instead of 1.613 ns, and the phases bench a 3.45% gap instead of 3.48% (schematic, `signoff sim`). When fp_core is simulated from its extracted netlist, the XWCMP and XWSW lines in fp_top must go, because those hierarchical names no longer exist there.
+The comparator, phases, stability and int2step benches instantiate the schematic slices directly, so each carries one fp_comparator_wires or fp_fbswitch_wires line per slice, by the same hierarchical names. When fp_core is simulated from its extracted netlist, the XWCMP and XWSW lines in fp_top must go, because those hierarchical names no longer exist there.
 
 ## Feedback switch slice
 
