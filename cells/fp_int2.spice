@@ -19,10 +19,10 @@ XR2N INN VGN VSS sky130_fd_pr__res_high_po w=1.41 l=140.8
 * delays the Rz term by Rz x Cz (0.8 ns at tt), well inside the 3 ns before the next sample.
 XC2P VGP ZP sky130_fd_pr__cap_mim_m3_1 w=15.28 l=15.28  ; 0.476 pF
 XRZP ZP OUTN VSS sky130_fd_pr__res_high_po w=1.41 l=38.7  ; 9.2 kOhm
-XCZP ZP OUTN sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5  ; 85 fF
+XCZP ZP OUTN sky130_fd_pr__cap_mim_m3_1 w=6.1 l=6.1  ; 85 fF
 XC2N VGN ZN sky130_fd_pr__cap_mim_m3_1 w=15.28 l=15.28
 XRZN ZN OUTP VSS sky130_fd_pr__res_high_po w=1.41 l=38.7
-XCZN ZN OUTP sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
+XCZN ZN OUTP sky130_fd_pr__cap_mim_m3_1 w=6.1 l=6.1
 
 * RESET
 XMRPN VGP ENB ZP VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
