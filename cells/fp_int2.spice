@@ -16,10 +16,11 @@ XR2N INN VGN VSS sky130_fd_pr__res_high_po w=1.41 l=140.8
 * INTEGRATING CAPS WITH SERIES ZERO
 * Cz across Rz cancels most of the pole that Rz makes with the virtual-ground capacitance,
 * which would otherwise take most of the phase margin of a loop crossing near 300 MHz. It
-* delays the Rz term by Rz x Cz (0.8 ns at tt), well inside the 3 ns before the next sample.
+* delays the Rz term by Rz x Cz (0.7 ns at tt, 1.0 ns at ss_hot) before the next sample 3 ns on.
+* A larger Cz buys phase margin at ss_cold and costs step share at ss_hot.
 XC2P VGP ZP sky130_fd_pr__cap_mim_m3_1 w=15.28 l=15.28  ; 0.476 pF
 XRZP ZP OUTN VSS sky130_fd_pr__res_high_po w=1.41 l=38.7  ; 9.2 kOhm
-XCZP ZP OUTN sky130_fd_pr__cap_mim_m3_1 w=6.1 l=6.1  ; 85 fF
+XCZP ZP OUTN sky130_fd_pr__cap_mim_m3_1 w=6.1 l=6.1  ; 78 fF
 XC2N VGN ZN sky130_fd_pr__cap_mim_m3_1 w=15.28 l=15.28
 XRZN ZN OUTP VSS sky130_fd_pr__res_high_po w=1.41 l=38.7
 XCZN ZN OUTP sky130_fd_pr__cap_mim_m3_1 w=6.1 l=6.1

@@ -12,13 +12,15 @@ XMENN ENB EN VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.25 ad=0.145 as=0.145 pd=1
 
 * BIAS
 * The diode switches sit at the sources, where the gate drive is the whole supply. Every
-* branch is then held off by a standard-Vt NMOS in power-down.
+* branch is then held off by a standard-Vt NMOS in power-down. The sinks have no switch, so
+* any drop across MBS1 or MCS1 is copied as extra sink current (a 7 mV drop put the output
+* common mode 50 mV low at ff_hot). Those two switches carry their own diode alone and are wide.
 XMBP IB IB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=10 L=1 ad=2.9 as=2.9 pd=20.58 ps=20.58  ; takes 10 uA from fp_bias, 10 um fingers for every copy
 XMBCL IB EN VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMBP1 BN1 IB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
-XMBS1 BN1S EN VSS VSS sky130_fd_pr__nfet_01v8 W=60 L=0.25 nf=3 ad=11.6 as=11.6 pd=81.16 ps=81.16  ; under 1 mV at ff_hot, because the sinks have no switch of their own
+XMBS1 BN1S EN VSS VSS sky130_fd_pr__nfet_01v8 W=60 L=0.25 nf=3 ad=11.6 as=11.6 pd=81.16 ps=81.16  ; carries the sink reference alone, under 1 mV at ff_hot
 XMBN1C BN1 BN2 BN1X VSS sky130_fd_pr__nfet_01v8 W=6 L=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58  ; puts the reference sink at the folding-node voltage
-XMBN1 BN1X BN1 BN1S VSS sky130_fd_pr__nfet_01v8 W=6 L=0.5 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16  ; 10 uA per 4 um finger, as in every sink
+XMBN1 BN1X BN1 BN1S VSS sky130_fd_pr__nfet_01v8 W=6 L=0.5 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16  ; 10 uA per 3 um finger, as in every sink
 XMBC1 BN1 ENB VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.25 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMBP2 BN2 IB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=10 L=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMBS2 BN2S EN VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=0.25 ad=5.8 as=5.8 pd=40.58 ps=40.58
@@ -45,7 +47,7 @@ XMINN FOLDP INN TAIL TAIL sky130_fd_pr__pfet_01v8_lvt W=200 L=0.35 nf=10 ad=29 a
 * FOLDED CASCODE
 * The sinks and the top sources are copied from references whose drains sit at the same
 * voltage, because at L = 0.5 um the copies would otherwise be off by up to a quarter.
-XMSFP FOLDP BN1 VSS VSS sky130_fd_pr__nfet_01v8 W=81 L=0.5 nf=27 ad=12.18 as=12.18 pd=92.12 ps=92.12  ; 270 uA, low density for the output swing
+XMSFP FOLDP BN1 VSS VSS sky130_fd_pr__nfet_01v8 W=81 L=0.5 nf=27 ad=12.18 as=12.18 pd=92.12 ps=92.12  ; 270 uA, 3 um fingers to keep the folding node light
 XMSFN FOLDN BN1 VSS VSS sky130_fd_pr__nfet_01v8 W=81 L=0.5 nf=27 ad=12.18 as=12.18 pd=92.12 ps=92.12
 XMSCP FOLDP CMI VSS VSS sky130_fd_pr__nfet_01v8 W=54 L=0.5 nf=18 ad=7.83 as=8.7 pd=59.22 ps=65.8  ; 180 uA under common-mode control
 XMSCN FOLDN CMI VSS VSS sky130_fd_pr__nfet_01v8 W=54 L=0.5 nf=18 ad=7.83 as=8.7 pd=59.22 ps=65.8
@@ -66,7 +68,7 @@ XCSN OUTN CMS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 XMCT CT IB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=120 L=1 nf=12 ad=17.4 as=20.3 pd=123.48 ps=144.06  ; 120 uA
 XMCS CDUMP CMS CT CT sky130_fd_pr__pfet_01v8_lvt W=80 L=0.5 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
 XMCR CMO VCM CT CT sky130_fd_pr__pfet_01v8_lvt W=80 L=0.5 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
-XMCS1 CMOS EN VSS VSS sky130_fd_pr__nfet_01v8 W=60 L=0.25 nf=3 ad=11.6 as=11.6 pd=81.16 ps=81.16  ; same reason as MBS1
+XMCS1 CMOS EN VSS VSS sky130_fd_pr__nfet_01v8 W=60 L=0.25 nf=3 ad=11.6 as=11.6 pd=81.16 ps=81.16  ; carries the CMFB diode alone, as MBS1 does
 XMCD CMO CMO CMOS VSS sky130_fd_pr__nfet_01v8 W=18 L=0.5 nf=6 ad=2.61 as=3.48 pd=19.74 ps=26.32  ; 1:3 to the controlled sinks
 XMCC CMO ENB VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.25 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMCS2 CDUMPS EN VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=0.25 ad=5.8 as=5.8 pd=40.58 ps=40.58

@@ -40,3 +40,51 @@ With the outputs held 0.25 V a side off the common mode in the stability bench (
 - The share at ss_hot is 87.8%, below the 90% row. Cz is a compromise between ss_cold, where the loop crosses highest and needs it for 60 deg, and ss_hot, where Rz x Cz is longest.
 - The CMFB sense pair runs out of headroom at ff_hot, and the output common mode sits 20 to 55 mV below VCM over the corners. This also sets the DC gain at ff_hot (44.4 dB) and the swing at ss_hot.
 - A faster folding node (the pair drains, the sinks and the cascode sources, about 0.3 pF a side) is the lever for all three, for example gain-boosted cascodes with shorter sinks.
+
+## Second attempt
+
+The low output common mode was not a headroom limit of the sense pair. The sinks go straight to VSS, while their reference diode (MBN1) and the CMFB diode (MCD) reach VSS through power-down switches. MBS1 carried three reference branches, about 110 uA at ff_hot, and dropped 7.5 mV across it, so each sink ran about 50 uA above its copy. The CMFB pair had to take that current back, which needed about 50 mV of error at its inputs. We changed fp_ota and the cap across Rz as follows:
+- MBS1 carries the sink reference alone and is 60 um wide. The cascode and top-source references have their own switch (MBS3), and MCS1 is 60 um wide. Both drops are under 1 mV at ff_hot.
+- Multi-finger devices get shared source and drain diffusions in ad, as, pd and ps, where the first netlist gave every finger its own. The NMOS cascodes put the smaller diffusion on the folding node.
+- The L = 0.5 um NMOS mirrors (sinks, their reference, the CMFB diodes) use 3 um fingers in place of 4 um, at the same finger count, which takes a quarter of the sink capacitance off the folding node.
+- The CMFB sense caps are 3 x 3 um (20 fF).
+- Cz is 6.1 x 6.1 um (78 fF at tt), so Rz x Cz is 0.7 ns at tt and 1.0 ns at ss_hot.
+
+The input pair, tail, output branches and R2, Rz and C2 are unchanged. INT2's OTA draws 1.30 mA at tt and 2.02 mA at ff_hot (sum of the supply-side device currents at the operating point of the stability bench, schematic).
+
+Schematic `signoff sim` runs of int2step, stability and startup at each corner:
+
+| Figure | tt | ss_hot | ss_cold | ff_hot |
+|---|---|---|---|---|
+| share at 3 ns (%) | 93.8 | 90.5 | 93.0 | 93.3 |
+| share at 10 ns (%) | 94.8 | 94.4 | 94.7 | 93.4 |
+| INT2 crossover (MHz) | 316 | 255 | 368 | 308 |
+| pm2 (deg) | 65.3 | 66.7 | 61.4 | 63.0 |
+| cm_pm2 (deg) | 76.6 | 76.1 | 73.3 | 80.0 |
+| pm1 (deg) | 79.4 | 78.8 | 78.2 | 79.0 |
+| OTA DC gain (dB) | 52.2 | 50.7 | 53.2 | 46.7 |
+| output common mode (V) | 0.600 | 0.590 | 0.598 | 0.595 |
+| bias start-up (ns) | 111 | 164 | 176 | 83 |
+
+Every check of the int2step bench passes at every corner, so ff_hot now reads its share.
+
+The phase of INT2's loop at ss_cold lies on a plateau near -120 deg from 250 to 600 MHz, set by the pole that Rz makes with the virtual-ground capacitance and by the zero of Cz. Moving the crossover within that band changes pm2 little, and every variant we tried fell close to one line of about 1 deg of pm2 at ss_cold for each 1% of share at ss_hot. The sweep below is from schematic `signoff sim` runs of int2step at ss_hot and stability at ss_cold, with the sense caps at 4 x 4 um.
+
+| Variant | Cz (um) | share at ss_hot (%) | pm2 at ss_cold (deg) |
+|---|---|---|---|
+| switches and diffusions only, 4 um sink fingers | 6.5 | 88.1 | 62.6 |
+| same | 6.1 | 90.6 | 60.1 |
+| same | 5.7 | 93.1 | 57.3 |
+| 3 um sink fingers | 6.3 | 89.1 | 62.5 |
+| same | 6.2 | 89.7 | 61.9 |
+| same | 6.1 | 90.4 | 61.2 |
+| same | 6.0 | 91.0 | 60.5 |
+| 3 um sink fingers, 100 um pair | 5.7 | 91.0 | 60.9 |
+| 3 um sink fingers, 80 um NMOS cascodes | 6.1 | 90.5 | 60.3 |
+
+The 100 um pair cost 1 to 1.5 dB of DC gain at every corner. NMOS cascodes of L = 0.5 um raised the gain at ff_hot by 0.1 dB and cost 2 deg of pm2.
+
+### Open
+
+- The share at ss_hot (90.5%) and pm2 at ss_cold (61.4 deg) meet their rows but not the 92% and 62 deg we aimed for. On the line above, 92% at ss_hot would leave about 59 deg at ss_cold.
+- The DC gain at ff_hot is 46.7 dB, below the 50 dB budget, and at ss_cold it is 0.3 dB below the first attempt. The NMOS side of the output sets it, because the pair (L = 0.35 um) and the sinks load each folding node with about 0.6 mS at ff_hot against a cascode gm/gds of about 27. A gain-boosted NMOS cascode is the next step for it.
