@@ -82,7 +82,7 @@ The phase of INT2's loop at ss_cold lies on a plateau near -120 deg from 250 to 
 | 3 um sink fingers, 100 um pair | 5.7 | 91.0 | 60.9 |
 | 3 um sink fingers, 80 um NMOS cascodes | 6.1 | 90.5 | 60.3 |
 
-The 100 um pair cost 1 to 1.5 dB of DC gain at every corner. NMOS cascodes of L = 0.5 um raised the gain at ff_hot by 0.1 dB and cost 2 deg of pm2.
+The 100 um pair cost 1 to 1.5 dB of DC gain at every corner. NMOS cascodes of L = 0.5 um (with the 100 um pair) raised the gain at ff_hot by 0.1 dB and cost 2 deg of pm2 there.
 
 ### Open
 
