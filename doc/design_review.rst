@@ -151,12 +151,11 @@ part will cover it.
        capacitance on each virtual ground as C2, so an Rdac2 current step reached only 8 to
        18% of Rz x dI plus the C2 ramp by the next comparator sample, 3 ns later.
      - blocker
-     - fp_ota rebuilt around a 200 x 0.35 um pair on a 600 uA tail, and an 85 fF Cz across
+     - fp_ota rebuilt around a 200 x 0.35 um pair on a 600 uA tail, and a 78 fF Cz across
        each Rz against the pole that Rz makes with the virtual-ground capacitance. The loop
-       now crosses over at 239 to 345 MHz. The share is 92.7% at tt, 92.9% at ss_cold and
-       87.8% at ss_hot (first attempt).
-     - project row ``int2_step_share`` (``int2step`` bench), pending at ss_hot and ff_hot;
-       ``stability``; ``make sine``
+       now crosses over at 259 to 373 MHz, and the share at 3 ns is 91.1% at ss_hot and 93
+       to 94% at the other corners (second attempt, with C2 centred for RC 0.9).
+     - project row ``int2_step_share`` (``int2step`` bench); ``stability``; ``make sine``
    * - R3-2
      - The comparator clocks led their windows by 4.45 to 4.77 ns, while kp and k2 are set
        for T/2 (3.91 ns).
@@ -179,8 +178,9 @@ part will cover it.
        core-minutes, too much for a 2-core machine.
      - blocker
      - KLU and a 1 ns largest step in every whole-circuit deck, the power-down bench from
-       2 us plain to 1.5 us. fp_phases went from 222 to 210 devices and fp_fbswitch from 64
-       to 62, so the cut by device count is small. The 2.5 times target is not met.
+       2 us to 1.5 us. fp_phases went from 222 to 210 devices and fp_fbswitch from 64 to 62,
+       so the cut by device count is small. The 2.5 times target is not met, and stands in
+       ``signoff/pending``.
      - density at tt before and after (README); CI log
    * - R3-5
      - ``test_gate_resistance`` drove only the INP gate.

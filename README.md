@@ -36,21 +36,21 @@ samples where the row has them.
 | Ones in 128 bits after 1.5 us, +0.5 of full scale | 91 to 101 | see the CI log | tt, ss_hot, ss_cold, ff_hot | clean-clone `.ci/run` |
 | Same, after 500 ns (stretch) | 91 to 101 | see the CI log | every corner | clean-clone `.ci/run` |
 | Active power, 1.8 V, 27 C | at most 8 mW | see the CI log | tt | clean-clone `.ci/run` |
-| Power-down current, clock running, 1.0 to 1.5 us | at most 10 uA | 0.564 uA | ff_hot | `signoff sim`, commit 8a56501 |
+| Power-down current, clock running, 1.0 to 1.5 us | at most 10 uA | see the CI log (0.564 uA at commit 8a56501, before INT2's second OTA) | ff_hot | clean-clone `.ci/run` |
 | Ones-density error at -0.5, 0, +0.5, 192 bits | at most 3% of span | see the CI log | every corner, 2 samples | clean-clone `.ci/run`, schematic core (the row wants the extracted core) |
-| Comparator clock to output, 1 mV | at most 2.5 ns | 1.633 ns | ss_hot | `signoff sim`, schematic slice (the row wants extraction) |
+| Comparator clock to output, 1 mV | at most 2.5 ns | 1.633 ns | ss_hot | `signoff sim`, commit 8afc591, schematic slice (the row wants extraction) |
 | Test-mode count, d_cosim logic | 60 to 68 | see the CI log | every corner, 2 samples | clean-clone `.ci/run` |
-| Window overlap at the switch gates | at most 0 ps | 0 ps | every corner | `signoff sim` |
-| Longest window gap | at most 10% of a window | 3.49% | every corner | `signoff sim` |
-| INT1 differential phase margin | at least 60 deg | 77.3 deg | every corner | `signoff sim` |
-| INT2 differential phase margin | at least 60 deg | 59.8 deg at ss_cold (missed) | every corner | `signoff sim` |
-| INT1, INT2 common-mode phase margin | at least 45 deg | 93.9 and 67.9 deg at ss_cold | every corner | `signoff sim` |
-| Bias start-up from zero current | at most 500 ns | 176 ns | every corner | `signoff sim` |
-| Test-gate on-resistance, worse of the two gates (project row) | at most 100 Ohm | 85.4 Ohm | every corner | `signoff sim` |
-| INT2 step share at 3 ns (project row) | at least 90% | 88.3% at ss_hot (missed) | every corner | `signoff sim` |
-| Comparator clock lead, distance from T/2 (project row) | at most 200 ps | see below | every corner | `signoff sim` |
-| Window overlap from power-up, two latches set (project row) | at most 0 ps | 0 ps | every corner | `signoff sim` |
-| core_delay, four comparators of the drawn core, 1 mV | at most 2.5 ns | 2.445 ns, extracted | ss_hot | `signoff run signoff/core.toml` |
+| Window overlap at the switch gates | at most 0 ps | 0 ps | every corner | `signoff sim`, commit ae52d19 |
+| Longest window gap | at most 10% of a window | 3.53% at ss_hot | every corner | `signoff sim`, commit ae52d19 |
+| INT1 differential phase margin | at least 60 deg | 77.3 deg at ss_cold | every corner | `signoff sim`, commit ae52d19 |
+| INT2 differential phase margin | at least 60 deg | 61.0 deg at ss_cold | every corner | `signoff sim`, commit ae52d19 |
+| INT1, INT2 common-mode phase margin | at least 45 deg | 93.9 and 73.9 deg at ss_cold | every corner | `signoff sim`, commit ae52d19 |
+| Bias start-up from zero current | at most 500 ns | 176 ns at ss_cold | every corner | `signoff sim`, INT2's second OTA on its own branch |
+| Test-gate on-resistance, worse of the two gates (project row) | at most 100 Ohm | 85.4 Ohm at ss_hot | every corner | `signoff sim`, commit 8a56501 |
+| INT2 step share at 3 ns (project row) | at least 90% | 91.1% at ss_hot | every corner | `signoff sim`, commit ae52d19 |
+| Comparator clock lead, distance from T/2 (project row) | at most 200 ps | 39.4 ps at ff_hot | every corner | `signoff sim`, commit ae52d19 |
+| Window overlap from power-up, two latches set (project row) | at most 0 ps | 0 ps | every corner | `signoff sim`, commit ae52d19 |
+| core_delay, four comparators of the drawn core, 1 mV | at most 2.5 ns | 2.445 ns, extracted | ss_hot | `signoff run signoff/core.toml`, commit d5de195 |
 | SNDR, -6 dBFS, 100 kHz, 1 MHz band | at least 62 dB | not built | | model |
 | Model against transistors, ones density | at most 2.5% | not built | tt | model |
 | Test-logic bench, reset test, flow | | not built | | |
@@ -99,9 +99,9 @@ times cut that a 2-core machine needs is not reached, and stands in `signoff/pen
 - No switch passes a reference level. Each leg is tied to VREFP or VREFN and steered at its
   virtual-ground end, straight, crossed or parked at VCM, so no resistor end floats.
 - INT1 runs its own OTA, fp_ota1. INT2's fp_ota was rebuilt for the half-period direct path: a
-  200 x 0.35 um lvt pair on a 600 uA tail, and an 85 fF cap across each Rz against the pole that
-  Rz makes with the virtual-ground capacitance. Its loop crosses over at 239 to 345 MHz, and it
-  draws 1.32 mA at tt (`doc/failures/fp_ota-int2-slow-direct-path.md`).
+  200 x 0.35 um lvt pair on a 600 uA tail, and a 78 fF cap across each Rz against the pole that
+  Rz makes with the virtual-ground capacitance. Its loop crosses over at 259 to 373 MHz, and it
+  draws 1.30 mA at tt (`doc/failures/fp_ota-int2-slow-direct-path.md`).
 - The comparator clocks pass a delay chain that stands for the window chain, so each leads its
   window by close to half a period at every corner (`doc/failures/fp_phases-clock-lead.md`). The
   retiming latches and the counter are cleared by EN.
