@@ -179,8 +179,8 @@ part will cover it.
      - blocker
      - KLU and a 1 ns largest step in every whole-circuit deck, the power-down bench from
        2 us to 1.5 us. fp_phases went from 222 to 210 devices and fp_fbswitch from 64 to 62,
-       so the cut by device count is small. The 2.5 times target is not met, and stands in
-       ``signoff/pending``.
+       so the cut by device count is small. A density run at tt costs 1.46 times less than
+       before, not the 2.5 times of the target, which stands in ``signoff/pending``.
      - density at tt before and after (README); CI log
    * - R3-5
      - ``test_gate_resistance`` drove only the INP gate.

@@ -80,13 +80,14 @@ in the plan's budget. That was the first fp_ota, before INT2's OTA was rebuilt.
 
 ### Cost of a whole-circuit run
 
-The whole-circuit decks use KLU and a largest time step of 1 ns. On the first circuit this took
-a density run at tt from more than 1,596 s of CPU (stopped at the 30-minute limit) to 1,353 s, on
-this machine with six other runs beside it. fp_phases went from 222 to 210 devices and
-fp_fbswitch from 64 to 62, so device count gives little. A 400 ns profile of the first circuit
-(schematic, ngspice's own counts) spent 63% of its time in device evaluation, with 138 accepted
-time points a master period, most of them in the edge bursts after each clock edge. The 2.5
-times cut that a 2-core machine needs is not reached, and stands in `signoff/pending`.
+The density bench at tt, +0.5 of full scale and no mismatch, was run twice side by side on this
+machine with other runs beside it: the first circuit with its old decks took 1,814 s of CPU and
+counted 142 ones, and commit aca451f took 1,239 s and counted 143. That is 1.46 times less, short
+of the 2.5 times that a 2-core machine needs, and it stands in `signoff/pending`. Most of the gain
+is KLU and a largest time step of 1 ns in the whole-circuit decks. fp_phases went from 222 to 210
+devices and fp_fbswitch from 64 to 62, so device count gave little. A 400 ns profile of the first
+circuit (schematic, ngspice's own counts) spent 63% of its time in device evaluation, with 138
+accepted time points a master period, most of them in the bursts of edges after each clock edge.
 
 ## Design notes
 
