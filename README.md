@@ -45,7 +45,7 @@ samples where the row has them.
 | INT1 differential phase margin | at least 60 deg | 77.3 deg at ss_cold | every corner | `signoff sim`, commit ae52d19 |
 | INT2 differential phase margin | at least 60 deg | 61.0 deg at ss_cold | every corner | `signoff sim`, commit ae52d19 |
 | INT1, INT2 common-mode phase margin | at least 45 deg | 93.9 and 73.9 deg at ss_cold | every corner | `signoff sim`, commit ae52d19 |
-| Bias start-up from zero current | at most 500 ns | 176 ns at ss_cold | every corner | `signoff sim`, INT2's second OTA on its own branch |
+| Bias start-up from zero current | at most 500 ns | 176 ns at ss_cold | every corner | `signoff sim`, commit f2f6d2c |
 | Test-gate on-resistance, worse of the two gates (project row) | at most 100 Ohm | 85.4 Ohm at ss_hot | every corner | `signoff sim`, commit 8a56501 |
 | INT2 step share at 3 ns (project row) | at least 90% | 91.1% at ss_hot | every corner | `signoff sim`, commit ae52d19 |
 | Comparator clock lead, distance from T/2 (project row) | at most 200 ps | 39.4 ps at ff_hot | every corner | `signoff sim`, commit ae52d19 |
