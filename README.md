@@ -33,9 +33,9 @@ samples where the row has them.
 
 | Row | Limit | Worst | Corners | Run |
 |---|---|---|---|---|
-| Ones in 128 bits after 1.5 us, +0.5 of full scale | 91 to 101 | see the CI log | tt, ss_hot, ss_cold, ff_hot | clean-clone `.ci/run` |
-| Same, after 500 ns (stretch) | 91 to 101 | see the CI log | every corner | clean-clone `.ci/run` |
-| Active power, 1.8 V, 27 C | at most 8 mW | see the CI log | tt | clean-clone `.ci/run` |
+| Ones in 128 bits after 1.5 us, +0.5 of full scale | 91 to 101 | 94 (94 to 96) | tt, ss_hot, ss_cold, ff_hot | clean-clone `.ci/run`, commit d5de195 |
+| Same, after 500 ns (stretch) | 91 to 101 | 95 (95 to 96) | every corner | clean-clone `.ci/run`, commit d5de195 |
+| Active power, 1.8 V, 27 C | at most 8 mW | 4.08 mW | tt | clean-clone `.ci/run`, commit d5de195 |
 | Power-down current, clock running, 1.0 to 1.5 us | at most 10 uA | see the CI log (0.564 uA at commit 8a56501, before INT2's second OTA) | ff_hot | clean-clone `.ci/run` |
 | Ones-density error at -0.5, 0, +0.5, 192 bits | at most 3% of span | see the CI log | every corner, 2 samples | clean-clone `.ci/run`, schematic core (the row wants the extracted core) |
 | Comparator clock to output, 1 mV | at most 2.5 ns | 1.633 ns | ss_hot | `signoff sim`, commit 8afc591, schematic slice (the row wants extraction) |
