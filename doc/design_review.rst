@@ -212,4 +212,4 @@ part will cover it.
      - minor
      - The figure is the average from 1.0 to 1.5 us, and the 0.5 us before it is printed
        beside it.
-     - ``powerdown`` (0.564 uA at ff_hot, 0.567 uA the 0.5 us before)
+     - ``powerdown`` (0.790 uA at ff_hot in the clean-clone run, 0.790 uA the 0.5 us before)

@@ -36,7 +36,7 @@ samples where the row has them.
 | Ones in 128 bits after 1.5 us, +0.5 of full scale | 91 to 101 | 94 (94 to 96) | tt, ss_hot, ss_cold, ff_hot | clean-clone `.ci/run`, commit d5de195 |
 | Same, after 500 ns (stretch) | 91 to 101 | 95 (95 to 96) | every corner | clean-clone `.ci/run`, commit d5de195 |
 | Active power, 1.8 V, 27 C | at most 8 mW | 4.08 mW | tt | clean-clone `.ci/run`, commit d5de195 |
-| Power-down current, clock running, 1.0 to 1.5 us | at most 10 uA | see the CI log (0.564 uA at commit 8a56501, before INT2's second OTA) | ff_hot | clean-clone `.ci/run` |
+| Power-down current, clock running, 1.0 to 1.5 us | at most 10 uA | 0.790 uA | ff_hot | clean-clone `.ci/run`, commit d5de195 |
 | Ones-density error at -0.5, 0, +0.5, 192 bits | at most 3% of span | see the CI log | every corner, 2 samples | clean-clone `.ci/run`, schematic core (the row wants the extracted core) |
 | Comparator clock to output, 1 mV | at most 2.5 ns | 1.633 ns | ss_hot | `signoff sim`, commit 8afc591, schematic slice (the row wants extraction) |
 | Test-mode count, d_cosim logic | 60 to 68 | see the CI log | every corner, 2 samples | clean-clone `.ci/run` |
@@ -57,7 +57,7 @@ samples where the row has them.
 
 The test logic is outside the transistor runs. Its power-down leakage is 0.53 uA from the kit's
 sky130_fd_sc_hd ff_100C_1v95 Liberty after a plain synthesis (`make logic-leakage`, OpenSTA's
-`report_power`), so the whole part draws about 1.1 uA against 10 uA.
+`report_power`), so the whole part draws about 1.3 uA against 10 uA.
 
 The drawn core passes DRC (KLayout deck and Magic's full rules), matches LVS (372 devices, 38
 ports) and is extracted for capacitance in `signoff/core.toml`. `signoff/fourpath.toml` still
