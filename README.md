@@ -50,7 +50,7 @@ samples where the row has them.
 | INT2 step share at 3 ns (project row) | at least 90% | 91.1% at ss_hot | every corner | `signoff sim`, commit ae52d19 |
 | Comparator clock lead, distance from T/2 (project row) | at most 200 ps | 39.4 ps at ff_hot | every corner | `signoff sim`, commit ae52d19 |
 | Window overlap from power-up, two latches set (project row) | at most 0 ps | 0 ps | every corner | `signoff sim`, commit ae52d19 |
-| core_delay, four comparators of the drawn core, 1 mV | at most 2.5 ns | 2.445 ns, extracted | ss_hot | `signoff run signoff/core.toml`, commit d5de195 |
+| core_delay, four comparators of the drawn core, 1 mV | at most 2.5 ns | 2.445 ns, extracted | ss_hot | clean-clone `.ci/run`, commit d5de195 |
 | SNDR, -6 dBFS, 100 kHz, 1 MHz band | at least 62 dB | not built | | model |
 | Model against transistors, ones density | at most 2.5% | not built | tt | model |
 | Test-logic bench, reset test, flow | | not built | | |
@@ -60,7 +60,8 @@ sky130_fd_sc_hd ff_100C_1v95 Liberty after a plain synthesis (`make logic-leakag
 `report_power`), so the whole part draws about 1.3 uA against 10 uA.
 
 The drawn core passes DRC (KLayout deck and Magic's full rules), matches LVS (372 devices, 38
-ports) and is extracted for capacitance in `signoff/core.toml`. `signoff/fourpath.toml` still
+ports) and is extracted for capacitance in `signoff/core.toml`, which ended in SIGNOFF PASS in the
+clean-clone run with both of its planted faults caught. `signoff/fourpath.toml` still
 simulates the schematic core, so density_error and comparator_delay are schematic figures.
 At ff_hot the drawn comparators keep a memory of their last bit of about 1.1 mV (extracted, outside
 the sign-off), so 1 mV after the opposite bit does not always decide there.
