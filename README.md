@@ -37,9 +37,9 @@ samples where the row has them.
 | Same, after 500 ns (stretch) | 91 to 101 | 95 (95 to 96) | every corner | clean-clone `.ci/run`, commit d5de195 |
 | Active power, 1.8 V, 27 C | at most 8 mW | 4.08 mW | tt | clean-clone `.ci/run`, commit d5de195 |
 | Power-down current, clock running, 1.0 to 1.5 us | at most 10 uA | 0.790 uA | ff_hot | clean-clone `.ci/run`, commit d5de195 |
-| Ones-density error at -0.5, 0, +0.5, 192 bits | at most 3% of span | 1.04% (20 of the 24 runs read when this was written) | every corner, 2 samples | clean-clone `.ci/run`, commit d5de195, schematic core (the row wants the extracted core) |
+| Ones-density error at -0.5, 0, +0.5, 192 bits | at most 3% of span | 1.04% | every corner, 2 samples | clean-clone `.ci/run`, commit d5de195, schematic core (the row wants the extracted core) |
 | Comparator clock to output, 1 mV | at most 2.5 ns | 1.633 ns | ss_hot | `signoff sim`, commit 8afc591, schematic slice (the row wants extraction) |
-| Test-mode count, d_cosim logic | 60 to 68 | not read yet: the runs had not finished when this was written | every corner, 2 samples | clean-clone `.ci/run`, commit d5de195 |
+| Test-mode count, d_cosim logic | 60 to 68 | 64 (tt and ss_hot; ss_cold and ff_hot had not finished when this was written) | every corner, 2 samples | clean-clone `.ci/run`, commit d5de195 |
 | Window overlap at the switch gates | at most 0 ps | 0 ps | every corner | `signoff sim`, commit ae52d19 |
 | Longest window gap | at most 10% of a window | 3.53% at ss_hot | every corner | `signoff sim`, commit ae52d19 |
 | INT1 differential phase margin | at least 60 deg | 77.3 deg at ss_cold | every corner | `signoff sim`, commit ae52d19 |
@@ -78,6 +78,10 @@ in the plan's budget. That was the first fp_ota, before INT2's OTA was rebuilt.
 | Design | tt | ss_hot | ss_cold |
 |---|---|---|---|
 | First circuit, commit c64849b | 59.4 dB | not run | 43.4 dB |
+| Fast INT2 (first attempt), lead near T/2, centre 0.9, commit aca451f | stopped | stopped | 62.5 dB |
+
+The tt and ss_hot runs of commit aca451f were stopped part way, to leave the machine to the
+clean-clone sign-off run.
 
 ### Cost of a whole-circuit run
 

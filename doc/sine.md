@@ -9,7 +9,7 @@ The targets are at least 64 dB at tt and at least 62 dB at ss_hot and ss_cold. T
 | Design | tt | ss_hot | ss_cold |
 |---|---|---|---|
 | First circuit, commit c64849b | 59.4 dB | not run | 43.4 dB |
-| Fast INT2 (first attempt), lead near T/2, centre 0.9, commit aca451f | stopped | stopped | SINE_COLD |
+| Fast INT2 (first attempt), lead near T/2, centre 0.9, commit aca451f | stopped | stopped | 62.5 dB |
 
 Each figure is one `make sine` run of the schematic at that commit (`signoff sim` of the sine bench, KLU and a 1 ns largest step). The first circuit at ss_hot was not run, to spare a core for the design work. At commit aca451f the tt and ss_hot runs were stopped part way, to leave the machine to the clean-clone sign-off run. That commit has INT2's first OTA attempt (87.8% step share at ss_hot) and the comparator clock delay before it was shortened for the trimmed fp_fbswitch (lead 3.76 to 3.88 ns).
 
