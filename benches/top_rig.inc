@@ -53,6 +53,5 @@ CDOUT DOUT 0 20f
 CGCLK GCLK 0 20f
 
 .include ../cells/fp_top.spice
-.include ../cells/fp_core.spice
 .include ../cells/fp_int1.spice
 .include ../cells/fp_int2.spice

@@ -35,18 +35,4 @@ CWK3 CK3 VSS 15f
 CWO1P O1P VSS 10f
 CWO1N O1N VSS 10f
 
-* CORE WIRE ESTIMATES
-* The slices' inner nets are reached by hierarchical names. Remove these lines
-* when fp_core is simulated from its extracted netlist, whose nets are named
-* differently and would be left floating here.
-XWCORE VSS O2P O2N G1P G1N G2P G2N fp_core_wires
-XWCMP0 VSS XCORE.XCMP0.reset XCORE.XCMP0.tail XCORE.XCMP0.xp XCORE.XCMP0.xn XCORE.XCMP0.outp XCORE.XCMP0.outn fp_comparator_wires
-XWCMP1 VSS XCORE.XCMP1.reset XCORE.XCMP1.tail XCORE.XCMP1.xp XCORE.XCMP1.xn XCORE.XCMP1.outp XCORE.XCMP1.outn fp_comparator_wires
-XWCMP2 VSS XCORE.XCMP2.reset XCORE.XCMP2.tail XCORE.XCMP2.xp XCORE.XCMP2.xn XCORE.XCMP2.outp XCORE.XCMP2.outn fp_comparator_wires
-XWCMP3 VSS XCORE.XCMP3.reset XCORE.XCMP3.tail XCORE.XCMP3.xp XCORE.XCMP3.xn XCORE.XCMP3.outp XCORE.XCMP3.outn fp_comparator_wires
-XWSW0 VSS XCORE.XSW0.straightn XCORE.XSW0.crossn XCORE.XSW0.parkn XCORE.XSW0.straightp XCORE.XSW0.crossp XCORE.XSW0.parkp fp_fbswitch_wires
-XWSW1 VSS XCORE.XSW1.straightn XCORE.XSW1.crossn XCORE.XSW1.parkn XCORE.XSW1.straightp XCORE.XSW1.crossp XCORE.XSW1.parkp fp_fbswitch_wires
-XWSW2 VSS XCORE.XSW2.straightn XCORE.XSW2.crossn XCORE.XSW2.parkn XCORE.XSW2.straightp XCORE.XSW2.crossp XCORE.XSW2.parkp fp_fbswitch_wires
-XWSW3 VSS XCORE.XSW3.straightn XCORE.XSW3.crossn XCORE.XSW3.parkn XCORE.XSW3.straightp XCORE.XSW3.crossp XCORE.XSW3.parkp fp_fbswitch_wires
-
 .ends fp_top
