@@ -5,7 +5,7 @@ WAKE    := build/signoff/fourpath.sim.wake/spec/wake/tt
 CORNER  ?= tt
 PYTHON_EXE ?= python3
 
-.PHONY: all deps build layout picture test run sine crossings signoff logic-leakage clean
+.PHONY: all deps build layout picture test run sine offsets crossings signoff logic-leakage clean
 
 all: build
 
@@ -39,6 +39,12 @@ run: build
 # 17.6 us of the whole circuit, so it stays outside the sign-off.
 sine: build
 	$(SIGNOFF) sim $(CONFIG) sine --corner $(CORNER)
+
+# COMPARATOR OFFSETS
+# Each slice's offset and last-bit memory on the extracted core, ten mismatch
+# samples at tt, for the model. About half an hour of CPU a sample.
+offsets: build
+	$(SIGNOFF) sim $(CONFIG) offset --corner tt --samples 10 -j $(JOBS)
 
 # CROSSING CORNERS
 # Each block's shortest bench once at the corners of crossings/crossings.toml. The

@@ -68,44 +68,44 @@ qb_n n 2 0.25 1 QB held VSS
 """
 
 SWITCH = """
-winb_p p 16 0.25 4 winb W VDD
-wind_p p 16 0.25 4 wind winb VDD
-str_pa p 16 0.25 4 straightb wind VDD
-str_pb p 16 0.25 4 straightb QB VDD
-str_pc p 16 0.25 4 straightb parkp VDD
-crs_pa p 16 0.25 4 crossb wind VDD
-crs_pb p 16 0.25 4 crossb Q VDD
-crs_pc p 16 0.25 4 crossb parkp VDD
-park_pw p 16 0.25 4 parkb winb VDD
+winb_p p 16 0.25 2 winb W VDD
+wind_p p 16 0.25 2 wind winb VDD
+str_pa p 16 0.25 2 straightb wind VDD
+str_pb p 16 0.25 2 straightb QB VDD
+str_pc p 16 0.25 2 straightb parkp VDD
+crs_pa p 16 0.25 2 crossb wind VDD
+crs_pb p 16 0.25 2 crossb Q VDD
+crs_pc p 16 0.25 2 crossb parkp VDD
+park_pw p 16 0.25 2 parkb winb VDD
 park_ps p 1 0.25 1 parkb straightp VDD
 park_pc p 1 0.25 1 parkb crossp VDD
 park_pe p 1 0.25 1 parkb EN VDD
-strn_p p 24 0.25 6 straightn straightb VDD
-crsn_p p 24 0.25 6 crossn crossb VDD
-prkn_p p 24 0.25 6 parkn parkb VDD
-strp_p p 24 0.25 6 straightp straightn VDD
-crsp_p p 24 0.25 6 crossp crossn VDD
-prkp_p p 24 0.25 6 parkp parkn VDD
-winb_n n 8 0.25 4 winb W VSS
-wind_n n 8 0.25 4 wind winb VSS
-str_na n 24 0.25 8 straightb wind str_mid1
-str_nb n 24 0.25 8 str_mid1 QB str_mid2
-str_nc n 24 0.25 8 str_mid2 parkp VSS
-crs_na n 24 0.25 8 crossb wind crs_mid1
-crs_nb n 24 0.25 8 crs_mid1 Q crs_mid2
-crs_nc n 24 0.25 8 crs_mid2 parkp VSS
-park_nw n 4 0.25 2 parkb winb park_mid1
+strn_p p 24 0.25 3 straightn straightb VDD
+crsn_p p 24 0.25 3 crossn crossb VDD
+prkn_p p 24 0.25 3 parkn parkb VDD
+strp_p p 24 0.25 3 straightp straightn VDD
+crsp_p p 24 0.25 3 crossp crossn VDD
+prkp_p p 24 0.25 3 parkp parkn VDD
+winb_n n 8 0.25 1 winb W VSS
+wind_n n 8 0.25 1 wind winb VSS
+str_na n 24 0.25 3 straightb wind str_mid1
+str_nb n 24 0.25 3 str_mid1 QB str_mid2
+str_nc n 24 0.25 3 str_mid2 parkp VSS
+crs_na n 24 0.25 3 crossb wind crs_mid1
+crs_nb n 24 0.25 3 crs_mid1 Q crs_mid2
+crs_nc n 24 0.25 3 crs_mid2 parkp VSS
+park_nw n 4 0.25 1 parkb winb park_mid1
 park_ns1 n 2 0.25 1 park_mid1 straightp park_a
 park_nc1 n 2 0.25 1 park_a crossp park_mid2
 park_nc2 n 2 0.25 1 park_mid1 crossp park_b
 park_ns2 n 2 0.25 1 park_b straightp park_mid2
-park_ne n 4 0.25 2 park_mid2 EN VSS
-strn_n n 12 0.25 4 straightn straightb VSS
-crsn_n n 12 0.25 4 crossn crossb VSS
-prkn_n n 12 0.25 4 parkn parkb VSS
-strp_n n 12 0.25 4 straightp straightn VSS
-crsp_n n 12 0.25 4 crossp crossn VSS
-prkp_n n 12 0.25 4 parkp parkn VSS
+park_ne n 4 0.25 1 park_mid2 EN VSS
+strn_n n 12 0.25 2 straightn straightb VSS
+crsn_n n 12 0.25 2 crossn crossb VSS
+prkn_n n 12 0.25 2 parkn parkb VSS
+strp_n n 12 0.25 2 straightp straightn VSS
+crsp_n n 12 0.25 2 crossp crossn VSS
+prkp_n n 12 0.25 2 parkp parkn VSS
 """
 
 # One transmission gate per leg and position: leg, far end, gate line.
@@ -116,7 +116,7 @@ GATES = [("s1p", "L1P", "G1P", "straight"), ("s1n", "L1N", "G1N", "straight"),
          ("p1p", "L1P", "VCM", "park"), ("p1n", "L1N", "VCM", "park"),
          ("p2p", "L2P", "VCM", "park"), ("p2n", "L2N", "VCM", "park")]
 for name, leg, end, line in GATES:
-    SWITCH += f"{name}_n nlvt 10 0.15 4 {leg} {line}n {end}\n{name}_p p 2 0.15 1 {leg} {line}p {end}\n"
+    SWITCH += f"{name}_n nlvt 10 0.15 2 {leg} {line}n {end}\n{name}_p p 2 0.15 1 {leg} {line}p {end}\n"
 
 # ROW ORDER
 # The comparator's rows run outward from its centre line. The input pair's
@@ -133,6 +133,9 @@ P_SWITCH = ("str_pa str_pb str_pc crs_pa crs_pb crs_pc park_pw park_ps park_pc p
 N_SWITCH = ("str_na str_nb str_nc crs_na crs_nb crs_nc park_nw park_ns1 park_nc1 park_nc2 park_ns2 park_ne "
             "winb_n wind_n strn_n crsn_n prkn_n strp_n crsp_n prkp_n " + " ".join(f"{name}_n" for name, *_ in GATES)).split()
 BLOCK_GAP = 2000
+# Wide switch fingers keep the extracted device count down, and leave the slots
+# short, so each switch slot keeps a spare column for the bridges.
+SWITCH_SPARE = 2
 LEFT_TRUNKS = ("EN", "INP", "INN")   # the others sit right of the switch block
 
 # Packed tracks go to the comparator's nets first, nearest the paired group,
@@ -195,8 +198,8 @@ def pins_of(device):
     return ["g"] + [terminal for terminal in ("d", "s") if device[terminal] not in SUPPLIES]
 
 
-def slot_of(device):
-    return max(length_of(device), len(pins_of(device)) * PITCH) + 2 * SLOT_PAD
+def slot_of(device, spare=0):
+    return max(length_of(device), (len(pins_of(device)) + spare) * PITCH) + 2 * SLOT_PAD
 
 
 def mosfet(art, trans, device, columns, rail_top):
@@ -246,7 +249,7 @@ def mosfet(art, trans, device, columns, rail_top):
     return places
 
 
-def place_row(art, names, devices, centre, origin_y, flip, finger_max, pins, gap=CENTRE_GAP):
+def place_row(art, names, devices, centre, origin_y, flip, finger_max, pins, gap=CENTRE_GAP, spare=0):
     """Slots run outward from the centre line, the right half drawn mirrored."""
     left, right = names
     rail_top = -finger_max - 1300
@@ -254,7 +257,7 @@ def place_row(art, names, devices, centre, origin_y, flip, finger_max, pins, gap
         x = centre + (gap if side == "right" else -gap)
         for name in group:
             device = devices[name]
-            slot = slot_of(device)
+            slot = slot_of(device, spare)
             content = slot - 2 * SLOT_PAD
             start = x if side == "right" else x - slot
             x = start + slot if side == "right" else start
@@ -330,7 +333,8 @@ def frame():
     width = lambda names: sum(slot_of(devices[name]) for name in names)
     centre = CENTRE_GAP + max(width(P_LEFT), width(N_LEFT))
     switch = centre + CENTRE_GAP + max(width(P_RIGHT), width(N_RIGHT)) + BLOCK_GAP
-    return centre, switch, switch + max(width(P_SWITCH), width(N_SWITCH))
+    spared = lambda names: sum(slot_of(devices[name], SWITCH_SPARE) for name in names)
+    return centre, switch, switch + max(spared(P_SWITCH), spared(N_SWITCH))
 
 
 def plan(index, centre, switch, width, trunks):
@@ -341,9 +345,9 @@ def plan(index, centre, switch, width, trunks):
     found = {"n": [], "c": [], "s": []}
     scratch = Drawing()
     place_row(scratch, (N_LEFT, N_RIGHT), devices, centre, 0, False, FINGER_N, found["n"])
-    place_row(scratch, ([], N_SWITCH), devices, switch, 0, False, FINGER_N, found["n"], gap=0)
+    place_row(scratch, ([], N_SWITCH), devices, switch, 0, False, FINGER_N, found["n"], gap=0, spare=SWITCH_SPARE)
     place_row(scratch, (P_LEFT, P_RIGHT), devices, centre, 0, True, FINGER_P, found["c"])
-    place_row(scratch, ([], P_SWITCH), devices, switch, 0, True, FINGER_P, found["s"], gap=0)
+    place_row(scratch, ([], P_SWITCH), devices, switch, 0, True, FINGER_P, found["s"], gap=0, spare=SWITCH_SPARE)
     pins = {side: [(net, x, y) for net, x, y in found[side]] for side in found}
     nets = {side: {net for net, _, _ in pins[side]} for side in pins}
     grouped = {net for pair in PAIRS for net in pair}
@@ -389,7 +393,7 @@ def plan(index, centre, switch, width, trunks):
                 comparator_levels=max(low) + 1)
 
 
-FINGER_N, FINGER_P = 3000, 4000
+FINGER_N, FINGER_P = 8000, 8000
 
 
 def draw(out):
@@ -421,9 +425,9 @@ def draw(out):
         devices = one["devices"]
         found = {"n": [], "c": [], "s": []}
         place_row(art, (N_LEFT, N_RIGHT), devices, centre, base + n_origin, False, FINGER_N, found["n"])
-        place_row(art, ([], N_SWITCH), devices, switch, base + n_origin, False, FINGER_N, found["n"], gap=0)
+        place_row(art, ([], N_SWITCH), devices, switch, base + n_origin, False, FINGER_N, found["n"], gap=0, spare=SWITCH_SPARE)
         place_row(art, (P_LEFT, P_RIGHT), devices, centre, base + c_origin, True, FINGER_P, found["c"])
-        place_row(art, ([], P_SWITCH), devices, switch, base + s_origin, True, FINGER_P, found["s"], gap=0)
+        place_row(art, ([], P_SWITCH), devices, switch, base + s_origin, True, FINGER_P, found["s"], gap=0, spare=SWITCH_SPARE)
         row_layers(art, 0, width, base + n_origin, False, FINGER_N, "n")
         row_layers(art, 0, switch - BLOCK_GAP, base + c_origin, True, FINGER_P, "p")
         row_layers(art, switch, width, base + s_origin, True, FINGER_P, "p")
