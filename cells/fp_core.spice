@@ -16,18 +16,9 @@ XSW3 VDD VSS EN W3 Q3 QB3 VCM L1P3 L1N3 L2P3 L2N3 G1P G1N G2P G2N fp_fbswitch
 .ends fp_core
 
 * WIRE ESTIMATES
-* Schematic runs only. The drawn core carries its own wiring, so these loads stay
-* out of fp_core, fp_comparator and fp_fbswitch, and LVS compares devices alone.
-* fp_top attaches them.
-.subckt fp_core_wires VSS INP INN G1P G1N G2P G2N
-CWG1P G1P VSS 20f   $ virtual-ground and integrator-output buses past all four slices
-CWG1N G1N VSS 20f
-CWG2P G2P VSS 20f
-CWG2N G2N VSS 20f
-CWINP INP VSS 12f
-CWINN INN VSS 12f
-.ends fp_core_wires
-
+* Benches that instantiate the schematic slices attach these by hierarchical
+* name. The drawn core carries its own wiring, so these loads stay out of the
+* cells, and LVS compares devices alone.
 .subckt fp_comparator_wires VSS reset tail xp xn outp outn
 Creset reset VSS 2f
 Ctail tail VSS 3f

@@ -11,7 +11,7 @@ The four slices are stacked 0.5 um apart, all in the same orientation. Each slic
 - The comparator block on the left. Its rows run outward from the comparator's centre line, and its PMOS row sits low, so its channel is 26 track levels tall.
 - The switch block on the right, 2 um further on. Its channel is taller, and its PMOS row and VDD rail sit above the comparator's, so the rail runs over the comparator to the trunk.
 
-Every device is drawn by one function: fingers of at most 3 um (NMOS row) or 4 um (PMOS row), the gate bar and its contacts on the channel side, and the source and drain straps on met1 beyond the far edge of the diffusion. A terminal on a supply joins the rail directly. Every other terminal has its own met2 column, which rises into the channel to a met1 track. A net with pins in both rows has an NMOS-side track, a PMOS-side track and a met2 bridge between them in its own block. Tracks are packed first-fit, the comparator's nets nearest its paired groups, and the two sides of the SR latch (held, held_b) are never put on neighbouring tracks.
+Every device is drawn by one function: fingers of at most 8 um, the gate bar and its contacts on the channel side, and the source and drain straps on met1 beyond the far edge of the diffusion. A terminal on a supply joins the rail directly. Every other terminal has its own met2 column, which rises into the channel to a met1 track. A net with pins in both rows has an NMOS-side track, a PMOS-side track and a met2 bridge between them in its own block. Tracks are packed first-fit, the comparator's nets nearest its paired groups, and the two sides of the SR latch (held, held_b) are never put on neighbouring tracks.
 
 Trunks on met2 run the full height: VSS, VDD, EN, INP and INN on the left, and VCM, G1P, G1N, G2P and G2N right of the switch block, so that the virtual-ground lines never cross a comparator.
 
@@ -38,15 +38,15 @@ A first drawing routed these nets like any other, and every comparator decided +
 
 ## Sign-off
 
-From `signoff run signoff/core.toml -j 2`:
+From `signoff run signoff/core.toml -j 3` on the wide-finger drawing (commit after 00c98b7 on the xcore line, see the git log):
 
 | Check | Result |
 |---|---|
 | DRC, KLayout deck and Magic full rules | no violation |
 | LVS | 372 devices and 38 ports match |
-| Extraction, capacitance only | 2493 fF of wiring |
-| Area | 17040 um² |
-| core_delay at ss_hot, extracted, worst of four | 2.445 ns (limit 2.5 ns) |
+| Extraction, capacitance only | 2685 fF of wiring, 660 transistors (fingers) |
+| Area | 21521 um² |
+| core_delay at ss_hot, extracted, worst of four | 2.432 ns (limit 2.5 ns) |
 | Planted fault core_centroid_wrong_side | caught by LVS |
 
 The core bench (`benches/core.sp`) drives each comparator clock through the phase generator's last two stages and each window through its EN gate and driver. The four comparators decide in turn, one master period apart, on a 1 mV input behind 300 Ohm that changes sign every four periods. Each comparator is loaded by its own switch slice, its fp_dacres legs and 35 fF at Q, and the virtual grounds are held at 0.6 V through 200 Ohm. The delay of each comparator is the later of its Q and QB edges after opposite decisions. The four delays agree within 0.5 ps.
@@ -69,17 +69,22 @@ Extracted wiring of the comparator nets, ss_hot netlist of the same run:
 | held | 16.85 | held_b | 19.08 |
 | Q0 | 13.8 | QB0 | 12.9 |
 
+## Finger count
+
+The extraction lists every finger as a transistor of its own, so its device count sets the CPU of every whole-circuit run. The first drawing used fingers of at most 3 um (NMOS) and 4 um (PMOS) and extracted to 1100 transistors, three times the schematic's 372. A density run at tt, level 0.5, took 2,723 s of CPU with that core against 1,239 s with the schematic core (144 and 143 ones). The rows are now 8 um tall and the switch slices use fingers of up to 8 um, with two spare met2 columns a device for the bridges, which the shorter slots would otherwise leave too few. The comparator's devices keep their fingers. The core now extracts to 660 transistors (`doc/failures/fp_core-finger-count.md`).
+
 ## Wire estimates of the schematic cells
 
-LVS refuses ideal elements, so the wire estimates no longer sit inside fp_core, fp_comparator or fp_fbswitch. They are subcircuits in `cells/fp_core.spice`, which fp_top attaches. The comparator and switch ones reach the slices' inner nets by hierarchical names (`XCORE.XCMP0.reset`).
+LVS refuses ideal elements, so the wire estimates do not sit inside fp_core, fp_comparator or fp_fbswitch. They are subcircuits in `cells/fp_core.spice`. The whole circuit (fp_top) runs the extracted core and carries no estimate of its inner wiring.
 
-| Estimate | Was in | Now |
-|---|---|---|
-| G1P, G1N, G2P, G2N 20 fF, INP, INN 12 fF | fp_core | fp_core_wires, instance XWCORE in fp_top |
-| reset 2 fF, tail, xp, xn 3 fF, outp, outn 2 fF | fp_comparator | fp_comparator_wires, XWCMP0 to XWCMP3 in fp_top |
-| straightn, crossn, parkn, straightp, crossp, parkp 3 fF | fp_fbswitch | fp_fbswitch_wires, XWSW0 to XWSW3 in fp_top |
+| Estimate | Used by |
+|---|---|
+| fp_comparator_wires: reset 2 fF, tail, xp, xn 3 fF, outp, outn 2 fF | phases and the schematic slice bench `benches/comparator.sp` |
+| fp_fbswitch_wires: straightn, crossn, parkn, straightp, crossp, parkp 3 fF | stability, int2step, phases, `benches/comparator.sp` |
 
-The comparator, phases, stability and int2step benches instantiate the schematic slices directly, so each carries one fp_comparator_wires or fp_fbswitch_wires line per slice, by the same hierarchical names. When fp_core is simulated from its extracted netlist, the XWCMP and XWSW lines in fp_top must go, because those hierarchical names no longer exist there.
+The stability bench adds its own 20 fF on each virtual ground for the bus past the four slices.
+
+These benches instantiate the schematic slices directly, so each carries one wire line per slice, attached by hierarchical name (`Xcmp.reset`).
 
 ## Feedback switch slice
 
