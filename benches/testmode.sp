@@ -14,9 +14,6 @@ Aout [tdone_d tpass_d tc7_d tc6_d tc5_d tc4_d tc3_d tc2_d tc1_d tc0_d] [tdone tp
 .model logic_out dac_bridge out_low=0 out_high=1 t_rise=10p t_fall=10p
 
 .save v(tdone) v(tpass) v(tc0) v(tc1) v(tc2) v(tc3) v(tc4) v(tc5) v(tc6) v(tc7) i(Vsup) v(xdut.o1p) v(xdut.o1n)
-* ngspice lowers trtol to 1 for XSPICE devices, which halves the time step of the
-* whole analog circuit. Keep the value of the other whole-circuit benches.
-.options xtrtol=7
 .tran 100p 2.7u 0 1n
 
 * INTEGRATOR OFFSET

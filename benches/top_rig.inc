@@ -11,6 +11,12 @@
 * down between the bursts of edges that follow each master clock edge.
 .options klu
 
+* Looser truncation and Newton tolerances roughly halve the time points and
+* iterations of a whole-circuit run. The ones count stays within a bit of the
+* defaults' (doc/cost.md). xtrtol carries trtol to the decks with XSPICE logic,
+* where ngspice would otherwise drop it to 1.
+.options reltol=3e-3 trtol=14 xtrtol=14
+
 * SUPPLY
 Vsup vdd_src 0 {vdd}
 Rsup vdd_src VDD 0.5
