@@ -85,14 +85,14 @@ clean-clone sign-off run.
 
 ### Cost of a whole-circuit run
 
-The density bench at tt, +0.5 of full scale and no mismatch, was run twice side by side on this
-machine with other runs beside it: the first circuit with its old decks took 1,814 s of CPU and
-counted 142 ones, and commit aca451f took 1,239 s and counted 143. That is 1.46 times less, short
-of the 2.5 times that a 2-core machine needs, and it stands in `signoff/pending`. Most of the gain
-is KLU and a largest time step of 1 ns in the whole-circuit decks. fp_phases went from 222 to 210
-devices and fp_fbswitch from 64 to 62, so device count gave little. A 400 ns profile of the first
-circuit (schematic, ngspice's own counts) spent 63% of its time in device evaluation, with 138
-accepted time points a master period, most of them in the bursts of edges after each clock edge.
+The density bench at tt, +0.5 of full scale and no mismatch, was run side by side on this machine
+with other runs beside it. The first circuit with its old decks took 1,814 s of CPU and counted
+142 ones, and commit aca451f took 1,239 s and counted 143, mostly from KLU and a largest time step
+of 1 ns. Commit a7b4f3f sets reltol=3e-3 and trtol=14 for every whole-circuit deck in
+`benches/top_rig.inc`. Beside its parent it took 449 s against 1,102 s, 2.45 times less, with 143
+ones in both (`doc/cost.md`). Taken with the earlier pair, that is about 3.6 times less than
+the first circuit, past the 2.5 times that a 2-core machine needs. Device count gave little:
+fp_phases went from 222 to 210 devices and fp_fbswitch from 64 to 62 on the way.
 
 ## Design notes
 

@@ -1,0 +1,67 @@
+# Cost of a whole-circuit run
+
+The whole-circuit benches (wake, density, testmode, powerdown and sine) simulate fp_top on transistors through `benches/top_rig.inc`. About 710 MOSFETs are evaluated at every Newton iteration: 372 in fp_core, 210 in fp_phases and the rest in the integrators, bias and input. In a 400 ns copy of the density deck at tt, the device loads took three quarters of the analysis time, the KLU factorisation an eighth and the solve a thirtieth. Parsing and expanding the kit's model files cost a fixed 22 s or so per run.
+
+The time points are not spread evenly. Most fall in the 2 ns after each master clock edge, where the clock buffers, counter, decoder, retiming latches, window drivers, comparator clock delay and comparators switch one after another, with steps of 20 ps to 50 ps. A run's cost therefore follows the number of time points and Newton iterations rather than the length of the quiet stretches, which the 1 ns largest step already crosses in one or two steps.
+
+## Settings
+
+We now run the whole-circuit benches with `reltol=3e-3` and `trtol=14`, set once in `benches/top_rig.inc`. trtol scales the truncation error allowed at each step, and reltol both the truncation error of the large charges and the Newton convergence test. Together they cut the time points of the 400 ns copy by 2.9 times and the iterations by 2.5 times, and almost all of the rejected steps go.
+
+The testmode deck has XSPICE logic, for which ngspice drops trtol to 1 unless xtrtol is set. xtrtol now comes from the rig as well, equal to trtol, in place of the deck's own `xtrtol=7`.
+
+## Results
+
+Whole density runs, `signoff sim signoff/fourpath.toml density --corner tt --samples 0 --at level=0.5`, schematic, timed with `/usr/bin/time` on the 8-core machine while other long runs were on it:
+
+| Run | Commit | Settings | CPU (s) | Ones in 192 | idd_ua |
+|---|---|---|---|---|---|
+| Before, first | 00c98b7 | KLU, 1 ns largest step | 1396 | 143 | 2267.9 |
+| Trial | 00c98b7 with a7b4f3f's rig at reltol=2e-3 | reltol=2e-3, trtol=14 | 557 | 143 | 2272.5 |
+| After, first | a7b4f3f | reltol=3e-3, trtol=14 | 471 | 143 | 2278.9 |
+| Before, second | 00c98b7 | KLU, 1 ns largest step | 1102 | 143 | 2267.9 |
+| After, second | a7b4f3f | reltol=3e-3, trtol=14 | 449 | 143 | 2278.9 |
+
+The two second runs started together and give 2.45 times. The first pair ran one after the other and gives 2.96 times, and all four together give 2.7 times. The supply current reads 0.5% higher with the new settings (0.2% at reltol=2e-3), far inside any row that uses it.
+
+The wake bench (`--corner tt --samples 0`, schematic) agrees as well:
+
+| Run | Commit | CPU (s) | ones | ones_500ns | power_mw |
+|---|---|---|---|---|---|
+| Before | 00c98b7 | 859 | 95 | 95 | 4.0816 |
+| After | a7b4f3f | 388 | 95 | 95 | 4.1025 |
+
+These two did not run at the same time, so their ratio of 2.2 times is rougher than the density pair's.
+
+## Trials
+
+Each trial is the tt density deck of commit 00c98b7, schematic, cut to 400 ns, with `rusage all`. The bits are the 42 from 10 ns after EN rising, o1 is INT1's differential output at 399 ns. The CPU seconds moved by up to 40% from run to run of the same deck as the load on the machine changed, so the iteration count is the figure to compare.
+
+| Trial | Iterations | Time points | Rejected | CPU (s) | o1 (mV) | Ones in 42 | Bits as before |
+|---|---|---|---|---|---|---|---|
+| As committed | 30074 | 7203 | 1480 | 164 to 234 | 112.9 | 34 | yes |
+| bypass=1 | 29981 | 7189 | 1481 | 205 | 116.2 | 34 | yes |
+| trtol=14 | 22114 | 5024 | 896 | 150 | 113.3 | 34 | yes |
+| reltol=2e-3 | 21680 | 4989 | 874 | 110 | 112.6 | 34 | yes |
+| chgtol=3e-14 | 25518 | 5743 | 1306 | 130 | 109.7 | 34 | no |
+| chgtol=1e-13 | 16454 | 3373 | 544 | 112 | 109.7 | 34 | no |
+| reltol=2e-3, trtol=14 | 14674 | 3023 | 246 | 117 | 112.9 | 34 | no |
+| reltol=2e-3, trtol=14, bypass=1 | 14621 | 3017 | 238 | 92 | 115.4 | 34 | no |
+| reltol=2e-3, trtol=20 | 13029 | 2546 | 127 | 90 | 299.3 | 34 | no |
+| reltol=3e-3, trtol=14 | 12221 | 2434 | 103 | 62 | 130.9 | 34 | no |
+| reltol=3e-3, trtol=14, rshunt=1e12 | 12193 | 2421 | 93 | 52 | 182.8 | 35 | no |
+| reltol=3e-3, trtol=14, gmin=1e-11 | 12136 | 2431 | 102 | 48 | 129.0 | 34 | no |
+
+A loop of this kind takes a different but equally valid path after a small disturbance, so the bit pattern of the short copies parts from the committed run's after about 20 bits once the step changes, while the count holds. o1 at one instant then differs by tens of millivolts and says nothing. It is a fair comparison only between trials with the same bits, and the ones count of a whole run is the figure that settles a change.
+
+## What did not work
+
+- Device bypass (`bypass=1`) saved a sixth of the load time but moved INT1's output by 2.5 mV to 3.3 mV with the bit pattern unchanged, a drift that the tolerance changes did not show. We left it off.
+- chgtol=1e-13 cut the iterations by 1.8 times on its own, but its floor of 100 fC is above the whole charge of a small logic node (10 fF at 1.8 V holds 18 fC), and it was not run whole. We left it at its default.
+- rshunt and a larger gmin left the iteration count where it was, at about five a time point.
+- abstol and vntol changed nothing, and Gear integration was slower, in earlier trials.
+- The benches already save only the vectors that their measures and the bits writer read.
+- fp_phases has no stage without a job. Each buffer pair, the decoder drivers, the latch clears and the comparator clock delay answer one of the failures in `doc/failures/`, and all 210 devices are at most 30% of the loads, so we left the cell as it is.
+- The kit's model files are read whole by the sign-off header, so the fixed parse time stays.
+
+Only the tt corner at level 0.5 was run whole with the new settings. The other corners and levels of density_error, and wake and testmode, follow from the same rig.
