@@ -2,6 +2,11 @@ powerdown: supply current with EN low and the clock running
 .param level=0.5 ten=1 test=0 rsrc=50
 .include top_rig.inc
 
+* The rig's looser tolerances move this leakage figure by 4% and leave a drift
+* between the two windows, and they save little on a quiet circuit, so the
+* defaults are restored here.
+.options reltol=1e-3 trtol=7
+
 .save i(Vsup)
 .tran 100p 1.5u 0 1n
 

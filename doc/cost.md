@@ -8,7 +8,7 @@ The time points are not spread evenly. Most fall in the 2 ns after each master c
 
 We now run the whole-circuit benches with `reltol=3e-3` and `trtol=14`, set once in `benches/top_rig.inc`. trtol scales the truncation error allowed at each step, and reltol both the truncation error of the large charges and the Newton convergence test. Together they cut the time points of the 400 ns copy by 2.9 times and the iterations by 2.5 times, and almost all of the rejected steps go.
 
-The testmode deck has XSPICE logic, for which ngspice drops trtol to 1 unless xtrtol is set. xtrtol now comes from the rig as well, equal to trtol, in place of the deck's own `xtrtol=7`.
+The testmode deck has XSPICE logic, for which ngspice drops trtol to 1 unless xtrtol is set. xtrtol now comes from the rig as well, equal to trtol, in place of the deck's own `xtrtol=7`. The powerdown deck keeps the defaults (see below).
 
 ## Results
 
@@ -17,21 +17,27 @@ Whole density runs, `signoff sim signoff/fourpath.toml density --corner tt --sam
 | Run | Commit | Settings | CPU (s) | Ones in 192 | idd_ua |
 |---|---|---|---|---|---|
 | Before, first | 00c98b7 | KLU, 1 ns largest step | 1396 | 143 | 2267.9 |
-| Trial | 00c98b7 with a7b4f3f's rig at reltol=2e-3 | reltol=2e-3, trtol=14 | 557 | 143 | 2272.5 |
+| Trial | a7b4f3f with reltol=2e-3 | reltol=2e-3, trtol=14 | 557 | 143 | 2272.5 |
 | After, first | a7b4f3f | reltol=3e-3, trtol=14 | 471 | 143 | 2278.9 |
 | Before, second | 00c98b7 | KLU, 1 ns largest step | 1102 | 143 | 2267.9 |
 | After, second | a7b4f3f | reltol=3e-3, trtol=14 | 449 | 143 | 2278.9 |
 
 The two second runs started together and give 2.45 times. The first pair ran one after the other and gives 2.96 times, and all four together give 2.7 times. The supply current reads 0.5% higher with the new settings (0.2% at reltol=2e-3), far inside any row that uses it.
 
-The wake bench (`--corner tt --samples 0`, schematic) agrees as well:
+The wake and testmode benches (`--samples 0`, schematic, tt) agree as well:
 
-| Run | Commit | CPU (s) | ones | ones_500ns | power_mw |
-|---|---|---|---|---|---|
-| Before | 00c98b7 | 859 | 95 | 95 | 4.0816 |
-| After | a7b4f3f | 388 | 95 | 95 | 4.1025 |
+| Bench | Commit | CPU (s) | Figures |
+|---|---|---|---|
+| wake | 00c98b7 | 859 | ones 95, ones_500ns 95, power_mw 4.0816 |
+| wake | a7b4f3f | 388 | ones 95, ones_500ns 95, power_mw 4.1025 |
+| testmode | 00c98b7 | 924 | count 64, pass 1, int1_mv -0.06 |
+| testmode | a7b4f3f | 407 | count 64, pass 1, int1_mv 0.63 |
 
-These two did not run at the same time, so their ratio of 2.2 times is rougher than the density pair's.
+These pairs did not start together, so their ratios of 2.2 and 2.3 times are rougher than the density pair's. testmode ran at trtol=7 before and 14 after, as the log's override line shows. Its int1_mv moved by 0.7 mV, against the 2.4 mV and 4.1 mV of the two mismatch samples of the clean-clone run of commit d5de195 (tt, schematic), so it still tells samples apart.
+
+## Power-down bench
+
+The powerdown bench at ff_hot read 0.819 uA with the new settings against 0.790 uA at 00c98b7 (schematic), and its early window read 0.842 uA where it had matched the late one. The figure is far below its 10 uA row, but the error is in the leakage that the bench exists to measure, and the bench is cheap (109 s against 94 s). Its deck therefore sets the default reltol and trtol again after the rig, which gives back 0.790 uA and 0.790 uA for the two windows, as before.
 
 ## Trials
 
@@ -64,4 +70,6 @@ A loop of this kind takes a different but equally valid path after a small distu
 - fp_phases has no stage without a job. Each buffer pair, the decoder drivers, the latch clears and the comparator clock delay answer one of the failures in `doc/failures/`, and all 210 devices are at most 30% of the loads, so we left the cell as it is.
 - The kit's model files are read whole by the sign-off header, so the fixed parse time stays.
 
-Only the tt corner at level 0.5 was run whole with the new settings. The other corners and levels of density_error, and wake and testmode, follow from the same rig.
+## Open
+
+Only tt was run whole with the new settings, and density only at level 0.5. The other corners and levels of density_error, and the mismatch samples, are still to be run.
