@@ -88,11 +88,12 @@ clean-clone sign-off run.
 The density bench at tt, +0.5 of full scale and no mismatch, was run side by side on this machine
 with other runs beside it. The first circuit with its old decks took 1,814 s of CPU and counted
 142 ones, and commit aca451f took 1,239 s and counted 143, mostly from KLU and a largest time step
-of 1 ns. Commit a7b4f3f sets reltol=3e-3 and trtol=14 for every whole-circuit deck in
-`benches/top_rig.inc`. Beside its parent it took 449 s against 1,102 s, 2.45 times less, with 143
-ones in both (`doc/cost.md`). Taken with the earlier pair, that is about 3.6 times less than
-the first circuit, past the 2.5 times that a 2-core machine needs. Device count gave little:
-fp_phases went from 222 to 210 devices and fp_fbswitch from 64 to 62 on the way.
+of 1 ns. Commit a7b4f3f sets reltol=3e-3 and trtol=14 for the whole-circuit decks in
+`benches/top_rig.inc` (the power-down deck keeps the defaults). Beside its parent it took 449 s
+against 1,102 s, 2.45 times less, with 143 ones in both (`doc/cost.md`). Taken with the earlier
+pair, that is about 3.6 times less than the first circuit, past the 2.5 times that a 2-core
+machine needs. Device count gave little: fp_phases went from 222 to 210 devices and fp_fbswitch
+from 64 to 62 on the way.
 
 ## Design notes
 
