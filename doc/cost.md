@@ -62,7 +62,7 @@ A loop of this kind takes a different but equally valid path after a small distu
 
 ## What did not work
 
-- Device bypass (`bypass=1`) saved a sixth of the load time but moved INT1's output by 2.5 mV to 3.3 mV with the bit pattern unchanged, a drift that the tolerance changes did not show. We left it off.
+- Device bypass (`bypass=1`) saved a sixth of the load time but moved INT1's output by 2.4 mV to 3.3 mV with the bit pattern unchanged, a drift that the tolerance changes did not show. We left it off.
 - chgtol=1e-13 cut the iterations by 1.8 times on its own, but its floor of 100 fC is above the whole charge of a small logic node (10 fF at 1.8 V holds 18 fC), and it was not run whole. We left it at its default.
 - rshunt and a larger gmin left the iteration count where it was, at about five a time point.
 - abstol and vntol changed nothing, and Gear integration was slower, in earlier trials.
