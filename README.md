@@ -38,7 +38,7 @@ samples where the row has them.
 | Active power, 1.8 V, 27 C | at most 8 mW | 4.08 mW | tt | clean-clone `.ci/run`, commit d5de195 |
 | Power-down current, clock running, 1.0 to 1.5 us | at most 10 uA | 0.790 uA | ff_hot | clean-clone `.ci/run`, commit d5de195 |
 | Ones-density error at -0.5, 0, +0.5, 192 bits | at most 3% of span | 1.04% | every corner, 2 samples | clean-clone `.ci/run`, commit d5de195, schematic core (the row wants the extracted core) |
-| Comparator clock to output, 1 mV | at most 2.5 ns | 1.633 ns | ss_hot | `signoff sim`, commit 8afc591, schematic slice (the row wants extraction) |
+| Comparator clock to output, 1 mV, four slices | at most 2.5 ns | 2.432 ns, extracted | ss_hot | `signoff run signoff/core.toml` on the wide-finger drawing (the same deck as `comparator`), commit 13d0c93 |
 | Test-mode count, d_cosim logic | 60 to 68 | 64 (tt and ss_hot; ss_cold and ff_hot had not finished when this was written) | every corner, 2 samples | clean-clone `.ci/run`, commit d5de195 |
 | Window overlap at the switch gates | at most 0 ps | 0 ps | every corner | `signoff sim`, commit ae52d19 |
 | Longest window gap | at most 10% of a window | 3.53% at ss_hot | every corner | `signoff sim`, commit ae52d19 |
@@ -50,7 +50,7 @@ samples where the row has them.
 | INT2 step share at 3 ns (project row) | at least 90% | 91.1% at ss_hot | every corner | `signoff sim`, commit ae52d19 |
 | Comparator clock lead, distance from T/2 (project row) | at most 200 ps | 39.4 ps at ff_hot | every corner | `signoff sim`, commit ae52d19 |
 | Window overlap from power-up, two latches set (project row) | at most 0 ps | 0 ps | every corner | `signoff sim`, commit ae52d19 |
-| core_delay, four comparators of the drawn core, 1 mV | at most 2.5 ns | 2.445 ns, extracted | ss_hot | clean-clone `.ci/run`, commit d5de195 |
+| core_delay, four comparators of the drawn core, 1 mV | at most 2.5 ns | 2.432 ns, extracted | ss_hot | `signoff run signoff/core.toml`, commit 13d0c93 |
 | SNDR, -6 dBFS, 100 kHz, 1 MHz band | at least 62 dB | not built | | model |
 | Model against transistors, ones density | at most 2.5% | not built | tt | model |
 | Test-logic bench, reset test, flow | | not built | | |
@@ -60,11 +60,14 @@ sky130_fd_sc_hd ff_100C_1v95 Liberty after a plain synthesis (`make logic-leakag
 `report_power`), so the whole part draws about 1.3 uA against 10 uA.
 
 The drawn core passes DRC (KLayout deck and Magic's full rules), matches LVS (372 devices, 38
-ports) and is extracted for capacitance in `signoff/core.toml`, which ended in SIGNOFF PASS in the
-clean-clone run with both of its planted faults caught. `signoff/fourpath.toml` still
-simulates the schematic core, so density_error and comparator_delay are schematic figures.
-At ff_hot the drawn comparators keep a memory of their last bit of about 1.1 mV (extracted, outside
-the sign-off), so 1 mV after the opposite bit does not always decide there.
+ports) and is extracted for capacitance in `signoff/core.toml`. `signoff/fourpath.toml` lists
+fp_core with its layout, so the whole-circuit benches and the comparator bench run its
+extraction (660 transistors, `doc/fp_core.md`). The density and test-mode figures above were read
+on the schematic core at commit d5de195. The one density run made so far on the extracted core
+(tt, +0.5 of full scale, commit 13d0c93) counted 143 ones, as the schematic core did.
+At ff_hot the first drawing's comparators kept a memory of their last bit of about 1.1 mV
+(extracted, outside the sign-off), so 1 mV after the opposite bit did not always decide there.
+The wide-finger drawing has not been checked for it at ff_hot yet.
 
 No noise estimate of the modulator has been made yet. A `.noise` run of the open-loop fp_ota during
 design (schematic, outside the sign-off) gave 13 to 15 nV/rtHz from 1 to 10 MHz, against 8 nV/rtHz
@@ -79,9 +82,10 @@ in the plan's budget. That was the first fp_ota, before INT2's OTA was rebuilt.
 |---|---|---|---|
 | First circuit, commit c64849b | 59.4 dB | not run | 43.4 dB |
 | Fast INT2 (first attempt), lead near T/2, centre 0.9, commit aca451f | stopped | stopped | 62.5 dB |
+| Fast INT2 (second attempt), C2 centred for RC 0.9, commit 00c98b7 | 67.06 dB | 59.44 dB | not run |
 
-The tt and ss_hot runs of commit aca451f were stopped part way, to leave the machine to the
-clean-clone sign-off run.
+All are schematic runs with the schematic core. The ss_hot figure is short of its 62 dB target and
+below the first circuit's 60.4 dB there. It is listed in `signoff/pending`.
 
 ### Cost of a whole-circuit run
 
@@ -94,6 +98,12 @@ against 1,102 s, 2.45 times less, with 143 ones in both (`doc/cost.md`). Taken w
 pair, that is about 3.6 times less than the first circuit, past the 2.5 times that a 2-core
 machine needs. Device count gave little: fp_phases went from 222 to 210 devices and fp_fbswitch
 from 64 to 62 on the way.
+
+The extracted core adds devices back, because the extraction lists every finger. With the first
+drawing (1,100 transistors) a density run at tt took 2,723 s of CPU, and with the wide-finger
+drawing (660 transistors) 1,570 s, both at the old tolerances (commits 1cd215f and 13d0c93, 144
+and 143 ones, loaded machine). The sign-off's core-minutes are given under the clean-clone run
+below.
 
 ## Design notes
 
