@@ -179,9 +179,12 @@ part will cover it.
      - blocker
      - KLU and a 1 ns largest step in every whole-circuit deck, the power-down bench from
        2 us to 1.5 us. fp_phases went from 222 to 210 devices and fp_fbswitch from 64 to 62,
-       so the cut by device count is small. A density run at tt costs 1.46 times less than
-       before, not the 2.5 times of the target, which stands in ``signoff/pending``.
-     - density at tt before and after (README); CI log
+       so the cut by device count is small. reltol=3e-3 and trtol=14 in the whole-circuit
+       decks (the power-down deck keeps the defaults) cut a density run at tt by 2.45
+       times beside its parent, with the same 143 ones (``doc/cost.md``). The extracted
+       core adds devices, so the switch slices are drawn with 8 um fingers (660 transistors
+       extracted, not 1,100). The sign-off's core-minutes stand in ``signoff/pending``.
+     - density at tt before and after (README, ``doc/cost.md``); CI log
    * - R3-5
      - ``test_gate_resistance`` drove only the INP gate.
      - minor
@@ -206,7 +209,8 @@ part will cover it.
      - INT2 and lead fixes (R3-1, R3-2), and the capacitors centred for RC 0.9 of nominal
        after the behavioural loop calculation (``scripts/loopcalc.py``). No in-band NTF
        zero has been added.
-     - ``make sine`` at tt, ss_hot and ss_cold (``doc/sine.md``)
+     - ``make sine`` (``doc/sine.md``): 67.06 dB at tt and 59.44 dB at ss_hot (commit
+       00c98b7), 62.5 dB at ss_cold (commit aca451f); ss_hot stands in ``signoff/pending``
    * - R3-9
      - The power-down bench averaged 100 to 300 ns, while the circuit was still settling.
      - minor
