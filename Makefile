@@ -42,7 +42,7 @@ sine: build
 
 # COMPARATOR OFFSETS
 # Each slice's offset and last-bit memory on the extracted core, ten mismatch
-# samples at tt, for the model. About half an hour of CPU a sample.
+# samples at tt, for the model. About 25 minutes of CPU a sample.
 offsets: build
 	$(SIGNOFF) sim $(CONFIG) offset --corner tt --samples 10 -j $(JOBS)
 

@@ -56,8 +56,8 @@ Cw3 w3 0 15f   $ fp_top wire estimate
 
 * INPUTS
 * INT2's outputs behind 300 Ohm. Each run rebuilds the differential steps: in
-* frames 0 to 3 every comparator decides, in turn, a preset -20 mV, its rising
-* trial, a preset +20 mV and its falling trial. Steps land 2 ns before an edge.
+* frames 0 to 3 every comparator decides, in turn, a preset -60 mV, its rising
+* trial, a preset +60 mV and its falling trial. Steps land 2 ns before an edge.
 Vinp inpsrc 0 pwl(0 0.6 1n 0.6)
 Vinn innsrc 0 pwl(0 0.6 1n 0.6)
 Rinp inpsrc inp 300
@@ -106,26 +106,26 @@ Xp y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.25 ad={0.29*wp} as={0.29*wp} p
 .control
 save v(q0) v(q1) v(q2) v(q3) v(vdd)
 let period = 7.8125e-9
-let low = vector(4) * 0 - 6.4e-3
-let high = vector(4) * 0 + 6.4e-3
-let fall_low = vector(4) * 0 - 6.4e-3
-let fall_high = vector(4) * 0 + 6.4e-3
+let low = vector(4) * 0 - 25.6e-3
+let high = vector(4) * 0 + 25.6e-3
+let fall_low = vector(4) * 0 - 25.6e-3
+let fall_high = vector(4) * 0 + 25.6e-3
 let up = vector(4) * 0
 let down = vector(4) * 0
 let presets = vector(4) * 0
-let presets[0] = -20e-3
-let presets[2] = 20e-3
+let presets[0] = -60e-3
+let presets[2] = 60e-3
 let missing = 0
 
 * BISECTION
-* Eight halvings of +-6.4 mV leave 0.05 mV. The rising trial follows a 0 and the
+* Ten halvings of +-25.6 mV leave 0.05 mV. The rising trial follows a 0 and the
 * falling one a 1, so their mean is the offset and half their difference the
 * memory of the last bit.
-foreach step 1 2 3 4 5 6 7 8
+foreach step 1 2 3 4 5 6 7 8 9 10
   let up = (low + high) / 2
   let down = (fall_low + fall_high) / 2
-  let vp = 0.6 - 10e-3
-  let vn = 0.6 + 10e-3
+  let vp = 0.6 - 30e-3
+  let vn = 0.6 + 30e-3
   set plus = ( 0 $&vp )
   set minus = ( 0 $&vn )
   foreach m 0 1 2 3
@@ -178,12 +178,10 @@ let falling = (fall_low + fall_high) / 2
 let offset = 1e3 * (rising + falling) / 2
 let memory = 1e3 * (rising - falling) / 2
 foreach k 0 1 2 3
-  if abs(rising[$k]) gt 6.3e-3 or abs(falling[$k]) gt 6.3e-3
+  if abs(rising[$k]) gt 25.5e-3 or abs(falling[$k]) gt 25.5e-3
     let missing = missing + 1
+    let offset[$k] = 1e3
   end
-end
-if missing gt 0
-  let offset = offset * 0 + 1e3
 end
 let offset0_mv = offset[0]
 let offset1_mv = offset[1]
