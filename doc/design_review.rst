@@ -143,9 +143,9 @@ part will cover it.
      - Rdac1 and Rin sized for 0.06% sigma each; window width to 2.3 ps sigma; a longer
        mismatch sweep of the model as a make target.
      - ``fp_dacres`` and ``fp_input`` sizes (0.06% each from the kit's coefficients); a
-       10-seed mismatch run of ``phases`` at tt outside the sign-off gave 2.60 ps rms of
-       window width with the new fp_phases and the earlier fp_fbswitch (2.7 ps before),
-       still above 2.3 ps; the model sweep is not yet built
+       10-seed mismatch run of ``phases`` at tt outside the sign-off gives 3.23 ps rms of
+       each path's width about the four-path mean (commit 00c98b7), above 2.3 ps; about
+       1.2 ps of it comes from the fp_fbswitch slices; the model sweep is not yet built
    * - R3-1
      - INT2's loop crossed over at 40 MHz and its 200 x 1 um pair hung about as much
        capacitance on each virtual ground as C2, so an Rdac2 current step reached only 8 to
