@@ -150,6 +150,7 @@ line is `SIGNOFF PASS` is signed off.
     make layout     # build/gds/fp_core.gds from layout/fp_core.py (part of make build)
     make picture    # doc/fp_core-layout.png
     make sine CORNER=ss_cold    # the whole circuit on a sine, scored for SNDR (about two hours)
+    make offsets    # each comparator slice's offset, ten mismatch samples at tt (extracted core)
     make crossings  # each block's shortest bench at the crossing corners
 
 `make signoff` runs `signoff run signoff/fourpath.toml` on every core, and `.ci/run` runs every
