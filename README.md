@@ -162,7 +162,7 @@ configuration in `signoff/` from a clean clone.
 |---|---|
 | `cells/` | one SPICE subcircuit for each block; `fp_int1`, `fp_int2`, `fp_core` and `fp_top` are the levels above the leaf cells, and `fp_core.spice` also holds the wire estimates of the schematic slices |
 | `layout/` | the klayout.db script of the drawn core and its picture |
-| `benches/` | ngspice decks, one for each bench of `signoff/fourpath.toml` and `signoff/core.toml` |
+| `benches/` | ngspice decks for the benches of `signoff/fourpath.toml`, `signoff/core.toml` and `crossings/crossings.toml`; the four-slice `core.sp` serves as the comparator bench of both sign-off configurations, and `comparator.sp`, one schematic slice, runs at the crossings |
 | `rtl/` | the test-mode logic |
 | `scripts/` | the bitstream and SNDR measurements, and the behavioural loop calculation |
 | `signoff/` | the sign-off configurations, their locked limits and the pending list |
