@@ -58,7 +58,7 @@ The same bench outside the sign-off, extracted, at the other corners of the conf
 | tt | 1.726 ns, all four within 0.3 ps |
 | ff_hot | comparator 3 misses both decisions, the others take 2.04 to 2.20 ns |
 
-The slow ff_hot decisions come from a memory of the last bit. Ramp runs of the ff_hot netlist (comparator 0 clocked every period, differential input moving about 0.4 mV a period) put the trip point between +1.19 and +1.61 mV after low decisions and between -0.65 and -0.99 mV after high ones, so 1 mV after the opposite bit is too little there. Its cause is not fully found (`doc/failures/fp_core-layout-ff-offset.md`), and it is listed in `signoff/pending` as core-offset. It is small against the pair's own offset sigma (5.3 mV), which the loop shapes, but the bench needs it below 1 mV at every corner.
+The slow ff_hot decisions come from a memory of the last bit, and the wide-finger drawing misses all eight decisions of the core bench there. The offset bench (`benches/offset.sp`, a bisection to 0.05 mV of each slice's trip point after a 0 and after a 1) puts all four slices of the wide-finger drawing at 0.80 mV of offset and 0.63 mV of memory at ff_hot, extracted and without mismatch, so they trip at +1.43 mV after a 0. The first drawing gave 0.075 mV and no memory at tt on the same bench. For the first drawing: Ramp runs of the ff_hot netlist (comparator 0 clocked every period, differential input moving about 0.4 mV a period) put the trip point between +1.19 and +1.61 mV after low decisions and between -0.65 and -0.99 mV after high ones, so 1 mV after the opposite bit is too little there. Its cause is not fully found (`doc/failures/fp_core-layout-ff-offset.md`), and it is listed in `signoff/pending` as core-offset. It is small against the pair's own offset sigma (5.3 mV), which the loop shapes, but the bench needs it below 1 mV at every corner.
 
 Extracted wiring of the comparator nets, ss_hot netlist of the same run:
 
