@@ -100,3 +100,18 @@ Phases and comparator benches, schematic, `signoff sim signoff/fourpath.toml` wi
 | ff_hot | 2.64% | 2.08% | 0.98 / 0.98 ps | 133 / 127 ps | 1.007 / 1.007 ns |
 
 Window overlap is 0 ps at every corner in both. We read the shorter gap as a faster un-park edge, which the next path's steering waits for: the park node now carries the drain of a 4 um stack device instead of a 24 um one.
+
+## Comparator offsets
+
+`make offsets` runs the offset bench (`benches/offset.sp`) on the extracted core with ten mismatch samples at tt. Each slice decides, in turn, a preset -60 mV, a rising trial, a preset +60 mV and a falling trial, and ten halvings of ±25.6 mV find both trip points to 0.05 mV. The offset is their mean and the memory of the last bit half their difference. The run (wide-finger drawing of commit 13d0c93, offset bench of commit b6b57cb) was stopped after six samples, to leave the machine to the clean-clone sign-off run, so four samples are still to run.
+
+| Sample | Slice 0 (mV) | Slice 1 (mV) | Slice 2 (mV) | Slice 3 (mV) | Memory, largest (mV) |
+|---|---|---|---|---|---|
+| 1 | 2.500 | 2.225 | -10.925 | 6.050 | -0.075 |
+| 2 | -6.650 | 2.250 | -1.350 | -8.300 | -0.125 |
+| 3 | -1.575 | -6.450 | -2.625 | 2.475 | -0.175 |
+| 4 | 0.725 | -0.650 | -2.650 | 2.750 | -0.075 |
+| 5 | 1.600 | -4.425 | -13.550 | -8.200 | -0.125 |
+| 6 | -8.075 | 9.475 | 4.900 | -2.375 | -0.150 |
+
+Over the 24 slices the offsets have a mean of -1.79 mV and a standard deviation of 5.56 mV, close to the 5.3 mV sigma expected of the input pair. The memory stays within 0.2 mV at tt, and is negative in most slices (the trip point after a 0 lies below the one after a 1). Without mismatch the first drawing gave 0.075 mV and no memory at tt.
