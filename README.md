@@ -37,9 +37,9 @@ samples where the row has them.
 | Same, after 500 ns (stretch) | 91 to 101 | 95 (95 to 96) | every corner | clean-clone `.ci/run`, commit d5de195 |
 | Active power, 1.8 V, 27 C | at most 8 mW | 4.08 mW | tt | clean-clone `.ci/run`, commit d5de195 |
 | Power-down current, clock running, 1.0 to 1.5 us | at most 10 uA | 0.790 uA | ff_hot | clean-clone `.ci/run`, commit d5de195 |
-| Ones-density error at -0.5, 0, +0.5, 192 bits | at most 3% of span | 1.04% | every corner, 2 samples | clean-clone `.ci/run`, commit d5de195, schematic core (the row wants the extracted core) |
+| Ones-density error at -0.5, 0, +0.5, 192 bits | at most 3% of span | 1.56% | every corner, 2 samples | clean-clone `.ci/run`, commit 730d0a4, extracted core |
 | Comparator clock to output, 1 mV, four slices | at most 2.5 ns | 2.432 ns, extracted | ss_hot | `signoff run signoff/core.toml` on the wide-finger drawing (the same deck as `comparator`), commit 13d0c93 |
-| Test-mode count, d_cosim logic | 60 to 68 | 64 (tt and ss_hot; ss_cold and ff_hot had not finished when this was written) | every corner, 2 samples | clean-clone `.ci/run`, commit d5de195 |
+| Test-mode count, d_cosim logic | 60 to 68 | 66 (64 to 66) | every corner, 2 samples | clean-clone `.ci/run`, commit 730d0a4, extracted core |
 | Window overlap at the switch gates | at most 0 ps | 0 ps | every corner | `signoff sim`, commit ae52d19 |
 | Longest window gap | at most 10% of a window | 3.53% at ss_hot | every corner | `signoff sim`, commit ae52d19 |
 | INT1 differential phase margin | at least 60 deg | 77.3 deg at ss_cold | every corner | `signoff sim`, commit ae52d19 |
@@ -102,8 +102,12 @@ from 64 to 62 on the way.
 The extracted core adds devices back, because the extraction lists every finger. With the first
 drawing (1,100 transistors) a density run at tt took 2,723 s of CPU, and with the wide-finger
 drawing (660 transistors) 1,570 s, both at the old tolerances (commits 1cd215f and 13d0c93, 144
-and 143 ones, loaded machine). The sign-off's core-minutes are given under the clean-clone run
-below.
+and 143 ones, loaded machine). The clean-clone `.ci/run` of commit 730d0a4 (extracted core, new tolerances) took 29,201 s of
+CPU, 487 core-minutes, and 86 minutes of wall time on the 8-core machine, which had three to four
+other ngspice runs beside it. It ended in SIGNOFF PASS for signoff/core.toml and SIGNOFF OPEN for
+signoff/fourpath.toml, where every built row was met and only the pending rows of the model, the
+agreement bench, the logic bench and the flow were open. 487 core-minutes is well above the 200
+that a 2-core machine allows, and it stands in `signoff/pending`.
 
 ## Design notes
 
