@@ -33,10 +33,10 @@ samples where the row has them.
 
 | Row | Limit | Worst | Corners | Run |
 |---|---|---|---|---|
-| Ones in 128 bits after 1.5 us, +0.5 of full scale | 91 to 101 | 94 (94 to 96) | tt, ss_hot, ss_cold, ff_hot | clean-clone `.ci/run`, commit d5de195 |
-| Same, after 500 ns (stretch) | 91 to 101 | 95 (95 to 96) | every corner | clean-clone `.ci/run`, commit d5de195 |
-| Active power, 1.8 V, 27 C | at most 8 mW | 4.08 mW | tt | clean-clone `.ci/run`, commit d5de195 |
-| Power-down current, clock running, 1.0 to 1.5 us | at most 10 uA | 0.790 uA | ff_hot | clean-clone `.ci/run`, commit d5de195 |
+| Ones in 128 bits after 1.5 us, +0.5 of full scale | 91 to 101 | 94 (94 to 96) | tt, ss_hot, ss_cold, ff_hot | clean-clone `.ci/run`, commit 730d0a4, extracted core |
+| Same, after 500 ns (stretch) | 91 to 101 | 95 (95 to 96) | every corner | clean-clone `.ci/run`, commit 730d0a4, extracted core |
+| Active power, 1.8 V, 27 C | at most 8 mW | 4.19 mW | tt | clean-clone `.ci/run`, commit 730d0a4, extracted core |
+| Power-down current, clock running, 1.0 to 1.5 us | at most 10 uA | 0.792 uA | ff_hot | clean-clone `.ci/run`, commit 730d0a4, extracted core |
 | Ones-density error at -0.5, 0, +0.5, 192 bits | at most 3% of span | 1.56% | every corner, 2 samples | clean-clone `.ci/run`, commit 730d0a4, extracted core |
 | Comparator clock to output, 1 mV, four slices | at most 2.5 ns | 2.432 ns, extracted | ss_hot | `signoff run signoff/core.toml` on the wide-finger drawing (the same deck as `comparator`), commit 13d0c93 |
 | Test-mode count, d_cosim logic | 60 to 68 | 66 (64 to 66) | every corner, 2 samples | clean-clone `.ci/run`, commit 730d0a4, extracted core |
@@ -62,8 +62,7 @@ sky130_fd_sc_hd ff_100C_1v95 Liberty after a plain synthesis (`make logic-leakag
 The drawn core passes DRC (KLayout deck and Magic's full rules), matches LVS (372 devices, 38
 ports) and is extracted for capacitance in `signoff/core.toml`. `signoff/fourpath.toml` lists
 fp_core with its layout, so the whole-circuit benches and the comparator bench run its
-extraction (660 transistors, `doc/fp_core.md`). The density and test-mode figures above were read
-on the schematic core at commit d5de195. The one density run made so far on the extracted core
+extraction (660 transistors, `doc/fp_core.md`). The one density run made so far on the extracted core
 (tt, +0.5 of full scale, commit 13d0c93) counted 143 ones, as the schematic core did.
 At ff_hot the first drawing's comparators kept a memory of their last bit of about 1.1 mV
 (extracted, outside the sign-off), so 1 mV after the opposite bit did not always decide there.
