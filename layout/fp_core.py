@@ -134,7 +134,7 @@ N_SWITCH = ("str_na str_nb str_nc crs_na crs_nb crs_nc park_nw park_ns1 park_nc1
             "winb_n wind_n strn_n crsn_n prkn_n strp_n crsp_n prkp_n " + " ".join(f"{name}_n" for name, *_ in GATES)).split()
 BLOCK_GAP = 2000
 # Wide switch fingers keep the extracted device count down, and leave the slots
-# short, so each switch slot keeps a spare column for the bridges.
+# short, so each switch slot keeps two spare columns for the bridges.
 SWITCH_SPARE = 2
 LEFT_TRUNKS = ("EN", "INP", "INN")   # the others sit right of the switch block
 
