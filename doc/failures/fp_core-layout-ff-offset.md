@@ -10,3 +10,5 @@ The cause is not fully found. A second ramp, falling, kept Q high down to -0.65 
 The same two ramps on the schematic core (the core bench with --schematic, no wiring) trip between +0.08 and +0.50 mV rising and between -0.08 and -0.50 mV falling at ff_hot, so the circuit alone remembers at most 0.5 mV and the drawn wiring adds the rest.
 
 Not fixed. The next step is to shield the latch nets (held, held_b) from the StrongARM outputs and recheck both ramps at ff_hot. The open item is core-offset in signoff/pending.
+
+The wide-finger drawing (commit 13d0c93, `doc/failures/fp_core-finger-count.md`) still has it. The offset bench (`benches/offset.sp`, bisection to 0.05 mV) gives all four slices 0.80 mV of offset and 0.63 mV of memory at ff_hot, extracted and without mismatch, so they trip at +1.43 mV after a 0 and +0.18 mV after a 1, and the core bench misses all eight decisions there.
