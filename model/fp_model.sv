@@ -17,18 +17,15 @@ module fp_model;
   real r2_kohm    = 32.7;
   real c2_pf      = 0.556;
   real rz_kohm    = 9.2;
-  real cz_ff      = 78.0;                         // across Rz, sets INT2's feedback factor
   real rdac2_kohm = 76.5;
 
   // OTAS
-  // The virtual-ground capacitances are fitted so that the lags come to about 2.5 ns and 1.3 ns
-  // at tt, not taken from the layout.
+  // Each integrator's closed-loop lag is fitted to its step response with its real loads. For
+  // INT2 it also holds the delay that Cz adds to the Rz term.
   real gain1_db = 52.0;
-  real ugf1_mhz = 78.0;
-  real cvg1_ff  = 440.0;
+  real tau1_ns  = 2.5;
   real gain2_db = 52.0;
-  real ugf2_mhz = 320.0;
-  real cvg2_ff  = 127.0;
+  real tau2_ns  = 1.3;
 
   // WINDOWS AND COMPARATORS
   real gap_ps = 185.0;
@@ -37,7 +34,8 @@ module fp_model;
   real rdac2_err [0:3];
   real lead_ns   [0:3];                           // comparator sample before its window opens
   real offset_mv [0:3];
-  real delay_ns  [0:3];                           // clock to decision
+  real delay_ns  [0:3];                           // clock to decision at 1 mV
+  real regen_ps  [0:3];                           // regeneration time constant
 
   // NOISE
   // Input-referred white density. It is meant to be sized from a .noise run of the loop's
@@ -53,8 +51,8 @@ module fp_model;
   string  params_file, out_file;
 
   // DERIVED
-  real rin, rdac1 [0:3], c1, r2, c2, rz, cz, rdac2 [0:3];
-  real gain1, gain2, tau1, tau2, alpha1, alpha2, sigma;
+  real rin, rdac1 [0:3], c1, r2, c2, rz, rdac2 [0:3];
+  real gain1, gain2, alpha1, alpha2, sigma;
 
   // STATE
   real vc1, u1, v1, vc2, u2, v2, v2_before;
@@ -62,12 +60,12 @@ module fp_model;
   real held [0:3];                                // fed-back bit, +1, -1 or 0 before the first
 
   // WINDOW TIMING
-  real onset [0:3], close [0:3];                  // legs on, from the window opening
+  real close [0:3];                               // legs off, from the window opening
   real sample_fraction [0:3];
   integer sample_step [0:3];
 
-  integer fd, path, next, index, settle_periods, period, step;
-  real time_start, time_end, on_start, on_end, share, sampled;
+  integer fd, path, next, index, settle_periods, period, step, late;
+  real time_start, time_end, on_end, share, sampled, overdrive, decision;
 
   function automatic bit set_param(input string name, input real value);
     string base;
@@ -81,14 +79,11 @@ module fp_model;
     else if (name == "r2_kohm")    r2_kohm = value;
     else if (name == "c2_pf")      c2_pf = value;
     else if (name == "rz_kohm")    rz_kohm = value;
-    else if (name == "cz_ff")      cz_ff = value;
     else if (name == "rdac2_kohm") rdac2_kohm = value;
     else if (name == "gain1_db")   gain1_db = value;
-    else if (name == "ugf1_mhz")   ugf1_mhz = value;
-    else if (name == "cvg1_ff")    cvg1_ff = value;
+    else if (name == "tau1_ns")    tau1_ns = value;
     else if (name == "gain2_db")   gain2_db = value;
-    else if (name == "ugf2_mhz")   ugf2_mhz = value;
-    else if (name == "cvg2_ff")    cvg2_ff = value;
+    else if (name == "tau2_ns")    tau2_ns = value;
     else if (name == "gap_ps")     gap_ps = value;
     else if (name == "noise_nv")   noise_nv = value;
     else begin
@@ -105,6 +100,7 @@ module fp_model;
           else if (base == "lead_ns")   lead_ns[k] = value;
           else if (base == "offset_mv") offset_mv[k] = value;
           else if (base == "delay_ns")  delay_ns[k] = value;
+          else if (base == "regen_ps")  regen_ps[k] = value;
           else                          set_param = 0;
         end
       end
@@ -143,6 +139,7 @@ module fp_model;
       lead_ns[index] = PERIOD / 2 * 1e9;
       offset_mv[index] = 0.0;
       delay_ns[index] = 0.0;
+      regen_ps[index] = 0.0;
     end
 
     // ARGUMENTS
@@ -155,6 +152,7 @@ module fp_model;
     if (!$value$plusargs("out=%s", out_file)) $fatal(1, "fp_model: +out=FILE is needed");
     if (bits <= 0) $fatal(1, "fp_model: +bits must be positive");
     if (rc <= 0.0) $fatal(1, "fp_model: rc must be positive");
+    if (tau1_ns < 0.0 || tau2_ns < 0.0) $fatal(1, "fp_model: a lag must not be negative");
 
     // COMPONENTS
     // Resistors and capacitors each move by the square root of the RC factor, so their ratios
@@ -164,7 +162,6 @@ module fp_model;
     rz = rz_kohm * 1e3 * $sqrt(rc);
     c1 = c1_pf * 1e-12 * $sqrt(rc);
     c2 = c2_pf * 1e-12 * $sqrt(rc);
-    cz = cz_ff * 1e-15 * $sqrt(rc);
     for (index = 0; index < 4; index = index + 1) begin
       rdac1[index] = rdac1_kohm * 1e3 * $sqrt(rc) * (1.0 + rdac1_err[index]);
       rdac2[index] = rdac2_kohm * 1e3 * $sqrt(rc) * (1.0 + rdac2_err[index]);
@@ -172,28 +169,23 @@ module fp_model;
         $fatal(1, "fp_model: window %0d overlaps the next one", index);
       if (lead_ns[index] <= 0.0 || lead_ns[index] * 1e-9 >= PERIOD)
         $fatal(1, "fp_model: lead of path %0d must lie within one period", index);
+      if (delay_ns[index] < 0.0 || regen_ps[index] < 0.0)
+        $fatal(1, "fp_model: comparator %0d has a negative delay", index);
     end
 
     // WINDOW TIMING
-    // Times count from the opening of the path's own window. A decision later than the
-    // opening holds the legs off until it arrives.
+    // Times count from the opening of the path's own window.
     for (index = 0; index < 4; index = index + 1) begin
-      onset[index] = (delay_ns[index] > lead_ns[index]) ? (delay_ns[index] - lead_ns[index]) * 1e-9 : 0.0;
       close[index] = PERIOD - (gap_ps - width_ps[index]) * 1e-12;
       sample_step[index] = $rtoi($ceil((PERIOD - lead_ns[index] * 1e-9) / STEP)) - 1;
       sample_fraction[index] = (PERIOD - lead_ns[index] * 1e-9) / STEP - sample_step[index];
     end
 
     // CLOSED-LOOP LAGS
-    // One-pole OTA, A(s) = A / (1 + s A / wu), in a loop with feedback factor
-    // beta = Cf / (Cf + Cvg), gives a closed-loop lag tau = 1 / (wu (beta + 1/A)).
-    // Cf is C1 for INT1. For INT2, C2 is a short and Cz bypasses Rz at those frequencies.
     gain1 = 10.0 ** (gain1_db / 20.0);
     gain2 = 10.0 ** (gain2_db / 20.0);
-    tau1 = 1.0 / (2.0 * PI * ugf1_mhz * 1e6 * (c1 / (c1 + cvg1_ff * 1e-15) + 1.0 / gain1));
-    tau2 = 1.0 / (2.0 * PI * ugf2_mhz * 1e6 * (cz / (cz + cvg2_ff * 1e-15) + 1.0 / gain2));
-    alpha1 = 1.0 - $exp(-STEP / tau1);
-    alpha2 = 1.0 - $exp(-STEP / tau2);
+    alpha1 = (tau1_ns > 0.0) ? 1.0 - $exp(-STEP / (tau1_ns * 1e-9)) : 1.0;
+    alpha2 = (tau2_ns > 0.0) ? 1.0 - $exp(-STEP / (tau2_ns * 1e-9)) : 1.0;
 
     // A held Gaussian sample a step has a one-sided density of 2 sigma^2 STEP at low frequency.
     sigma = noise_nv * 1e-9 / $sqrt(2.0 * STEP);
@@ -205,6 +197,7 @@ module fp_model;
     vc1 = 0.0; u1 = 0.0; v1 = 0.0;
     vc2 = 0.0; u2 = 0.0; v2 = 0.0;
     noise = 0.0;
+    late = 0;
     for (index = 0; index < 4; index = index + 1) held[index] = 0.0;
     settle_periods = $rtoi(SETTLE / PERIOD + 0.5);
 
@@ -218,9 +211,8 @@ module fp_model;
         time_end = time_start + STEP;
 
         // share of the step with this path's legs connected
-        on_start = (onset[path] > time_start) ? onset[path] : time_start;
         on_end = (close[path] < time_end) ? close[path] : time_end;
-        share = (on_end > on_start) ? (on_end - on_start) / STEP : 0.0;
+        share = (on_end > time_start) ? (on_end - time_start) / STEP : 0.0;
 
         // INPUT
         if (sigma > 0.0) noise = sigma * $dist_normal(seed, 0, 1000000) / 1e6;
@@ -243,9 +235,18 @@ module fp_model;
         v2 = v2 + (u2 - v2) * alpha2;
 
         // NEXT PATH'S COMPARATOR
+        // A decision that is not ready when its window opens is lost, because the StrongARM
+        // resets then. The NOR latch keeps feeding the path's previous bit, and DOUT carries it.
         if (step == sample_step[next]) begin
           sampled = v2_before + (v2 - v2_before) * sample_fraction[next];
-          held[next] = (sampled > offset_mv[next] * 1e-3) ? 1.0 : -1.0;
+          overdrive = sampled - offset_mv[next] * 1e-3;
+          decision = delay_ns[next];
+          if (regen_ps[next] > 0.0)
+            decision = decision + regen_ps[next] * 1e-3 * $ln(1e-3 / ((overdrive > 0.0 ? overdrive : -overdrive) + 1e-12));
+          if (decision < lead_ns[next])
+            held[next] = (overdrive > 0.0) ? 1.0 : -1.0;
+          else if (period + 1 >= settle_periods && period + 1 < settle_periods + bits)
+            late = late + 1;
         end
       end
 
@@ -254,6 +255,7 @@ module fp_model;
     end
 
     $fclose(fd);
+    $display("late_decisions = %0d", late);
     $finish;
   end
 

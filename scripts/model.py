@@ -5,6 +5,7 @@ The model is compiled once into the build folder and run with vvp. A tone run is
 SNDR over the band with sndr.score, and a DC run gives the ones density.
 """
 import argparse
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -48,6 +49,11 @@ def read_bits(path, count):
 
 def run(image, out, bits, params=None, level=0.0, tone=0.0, amp=0.0, seed=1):
     """The bits after settling, for a DC level and a tone, both as shares of full scale."""
+    return run_counted(image, out, bits, params, level, tone, amp, seed)[0]
+
+
+def run_counted(image, out, bits, params=None, level=0.0, tone=0.0, amp=0.0, seed=1):
+    """The bits after settling and the count of decisions that came too late for their window."""
     out = Path(out)
     out.unlink(missing_ok=True)
     command = ["vvp", "-n", str(image), f"+bits={bits}", f"+level={level!r}", f"+tone_hz={tone!r}",
@@ -57,7 +63,10 @@ def run(image, out, bits, params=None, level=0.0, tone=0.0, amp=0.0, seed=1):
     result = subprocess.run(command, capture_output=True, text=True)
     if result.returncode != 0:
         raise ModelError(f"the model stopped:\n{result.stdout}{result.stderr}")
-    return read_bits(out, bits)
+    late = re.search(r"^late_decisions = (\d+)$", result.stdout, re.MULTILINE)
+    if late is None:
+        raise ModelError(f"the model did not report its late decisions:\n{result.stdout}")
+    return read_bits(out, bits), int(late.group(1))
 
 
 def whole_bin_tone(near, bits):

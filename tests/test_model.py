@@ -85,3 +85,26 @@ def test_tone_matches_the_loop_calculation(image, tmp_path):
     expected = sndr.score(reference, model.RATE, tone, 1e6)[0]
     assert found > 60
     assert found == pytest.approx(expected, abs=3)
+
+
+def test_late_decision_keeps_the_previous_bit(image, tmp_path):
+    # Comparator 0 decides 5 ns after its clock, past its window's opening at 3.9 ns, so it
+    # never sets a bit and its path keeps the one from before the first decision (none).
+    slow = params_file(tmp_path, IDEAL.read_text() + "delay_ns0 5\n")
+    bits, late = model.run_counted(image, tmp_path / "bits.txt", 512, slow, level=0.2)
+    assert late == 512 // 4
+    assert not bits[0::4].any()
+    assert bits[1::4].any() and not bits[1::4].all()
+
+
+def test_decision_in_time_is_not_late(image, tmp_path):
+    quick = params_file(tmp_path, IDEAL.read_text() + "delay_ns0 3.8\n")
+    bits, late = model.run_counted(image, tmp_path / "bits.txt", 512, quick, level=0.2)
+    assert late == 0
+    assert bits.mean() == pytest.approx(0.6, abs=1 / 64)
+
+
+@pytest.mark.parametrize("text", ["delay_ns2 -1\n", "tau2_ns -0.5\n", "cz_ff 78\n", "ugf1_mhz 78\n"])
+def test_negative_or_retired_values_stop_the_run(image, tmp_path, text):
+    with pytest.raises(model.ModelError):
+        model.run(image, tmp_path / "bits.txt", 64, params_file(tmp_path, text))

@@ -134,11 +134,14 @@ core at reltol=3e-4, but the extracted core has not been run there at that toler
 `model/fp_model.sv` is a real-number model of the loop for Icarus. It steps the differential loop
 equations at T/32 with forward Euler: INT1 as Rin, the path's Rdac1 and C1, and INT2 as R2, the
 path's Rdac2 and C2 in series with Rz, whose output is the charge on C2 plus Rz times its input
-current. Each OTA has a finite gain, which every resistor sees as a virtual ground at v/A, and a
-first-order closed-loop lag of 1/(2 pi ugf (beta + 1/A)), where beta = Cf/(Cf + Cvg) and Cf is C1
-for INT1 and Cz for INT2. Window k conducts in the master periods n with n mod 4 = k for one
-period less the gap, and comparator k+1 samples INT2 a lead before its own window opens. A
-decision that comes later than the opening holds that path's feedback off until it arrives.
+current. Each OTA has a finite gain, which every resistor sees as a virtual ground at v/A, and
+each integrator's output follows through a first-order closed-loop lag (tau1, tau2), which the
+model bench fits to a step run of the integrator with its real loads. Window k conducts in the
+master periods n with n mod 4 = k for one period less the gap, and comparator k+1 samples INT2 a
+lead before its own window opens. Its decision takes delay_ns at 1 mV of overdrive plus regen_ps
+times ln(1 mV / overdrive). A decision that is not ready when its window opens is lost, as the
+StrongARM resets then: the NOR latch keeps feeding the path's previous bit, DOUT carries that bit,
+and the model reports the count of such decisions as late_decisions.
 Every resistor and capacitor moves by the square root of rc. White input noise is added from a
 seeded Gaussian sequence at the model step.
 
@@ -150,17 +153,16 @@ in the path number (`offset_mv2`).
 |---|---|---|
 | rc | 1.0 | share of nominal |
 | rin_kohm, rdac1_kohm, r2_kohm, rz_kohm, rdac2_kohm | 20, 20, 32.7, 9.2, 76.5 | kOhm |
-| c1_pf, c2_pf, cz_ff | 1.933, 0.556, 78 | pF, pF, fF |
+| c1_pf, c2_pf | 1.933, 0.556 | pF |
 | vref | 0.6 | V |
-| gain1_db, ugf1_mhz, cvg1_ff | 52, 78, 440 | dB, MHz, fF |
-| gain2_db, ugf2_mhz, cvg2_ff | 52, 320, 127 | dB, MHz, fF |
+| gain1_db, tau1_ns | 52, 2.5 | dB, ns |
+| gain2_db, tau2_ns | 52, 1.3 | dB, ns |
 | gap_ps | 185 | ps |
 | width_psK, rdac1_errK, rdac2_errK | 0 | ps, relative |
-| lead_nsK, delay_nsK, offset_mvK | 3.90625, 0, 0 | ns, ns, mV |
+| lead_nsK, delay_nsK, regen_psK, offset_mvK | 3.90625, 0, 0, 0 | ns, ns, ps, mV |
 | noise_nv | 0 (off) | nV/rtHz, input-referred |
 
-The virtual-ground capacitances are fitted so that the lags come to 2.5 ns and 1.3 ns at tt, as
-the behavioural loop assumes. They are not extracted. The noise density is meant to be sized
+The default lags of 2.5 ns and 1.3 ns are the behavioural loop's. The noise density is meant to be sized
 from a `.noise` run of the front end, which has not been made, so it stays at zero.
 
 `scripts/model.py` compiles the model into a build folder, runs it with vvp and scores the bits
