@@ -14,6 +14,7 @@ module fp_model;
   real rin_kohm   = 20.0;
   real rdac1_kohm = 20.0;
   real c1_pf      = 1.933;
+  real rs1_kohm   = 0.0;                          // INT1's series term, about -1/gm of its OTA
   real r2_kohm    = 32.7;
   real c2_pf      = 0.556;
   real rz_kohm    = 9.2;
@@ -26,6 +27,7 @@ module fp_model;
   real tau1_ns  = 2.5;
   real gain2_db = 52.0;
   real tau2_ns  = 1.3;
+  real tauz_ns  = 0.0;                            // lag of the Rz term, from Cz across Rz
 
   // WINDOWS AND COMPARATORS
   real gap_ps = 185.0;
@@ -51,11 +53,11 @@ module fp_model;
   string  params_file, out_file;
 
   // DERIVED
-  real rin, rdac1 [0:3], c1, r2, c2, rz, rdac2 [0:3];
-  real gain1, gain2, alpha1, alpha2, sigma;
+  real rin, rdac1 [0:3], c1, rs1, r2, c2, rz, rdac2 [0:3];
+  real gain1, gain2, alpha1, alpha2, alphaz, sigma;
 
   // STATE
-  real vc1, u1, v1, vc2, u2, v2, v2_before;
+  real vc1, u1, v1, vc2, iz, u2, v2, v2_before;
   real vx1, vx2, i1, i2, vin, noise;
   real held [0:3];                                // fed-back bit, +1, -1 or 0 before the first
 
@@ -76,6 +78,7 @@ module fp_model;
     else if (name == "rin_kohm")   rin_kohm = value;
     else if (name == "rdac1_kohm") rdac1_kohm = value;
     else if (name == "c1_pf")      c1_pf = value;
+    else if (name == "rs1_kohm")   rs1_kohm = value;
     else if (name == "r2_kohm")    r2_kohm = value;
     else if (name == "c2_pf")      c2_pf = value;
     else if (name == "rz_kohm")    rz_kohm = value;
@@ -84,6 +87,7 @@ module fp_model;
     else if (name == "tau1_ns")    tau1_ns = value;
     else if (name == "gain2_db")   gain2_db = value;
     else if (name == "tau2_ns")    tau2_ns = value;
+    else if (name == "tauz_ns")    tauz_ns = value;
     else if (name == "gap_ps")     gap_ps = value;
     else if (name == "noise_nv")   noise_nv = value;
     else begin
@@ -152,7 +156,7 @@ module fp_model;
     if (!$value$plusargs("out=%s", out_file)) $fatal(1, "fp_model: +out=FILE is needed");
     if (bits <= 0) $fatal(1, "fp_model: +bits must be positive");
     if (rc <= 0.0) $fatal(1, "fp_model: rc must be positive");
-    if (tau1_ns < 0.0 || tau2_ns < 0.0) $fatal(1, "fp_model: a lag must not be negative");
+    if (tau1_ns < 0.0 || tau2_ns < 0.0 || tauz_ns < 0.0) $fatal(1, "fp_model: a lag must not be negative");
 
     // COMPONENTS
     // Resistors and capacitors each move by the square root of the RC factor, so their ratios
@@ -161,6 +165,7 @@ module fp_model;
     r2 = r2_kohm * 1e3 * $sqrt(rc);
     rz = rz_kohm * 1e3 * $sqrt(rc);
     c1 = c1_pf * 1e-12 * $sqrt(rc);
+    rs1 = rs1_kohm * 1e3 * $sqrt(rc);
     c2 = c2_pf * 1e-12 * $sqrt(rc);
     for (index = 0; index < 4; index = index + 1) begin
       rdac1[index] = rdac1_kohm * 1e3 * $sqrt(rc) * (1.0 + rdac1_err[index]);
@@ -186,6 +191,7 @@ module fp_model;
     gain2 = 10.0 ** (gain2_db / 20.0);
     alpha1 = (tau1_ns > 0.0) ? 1.0 - $exp(-STEP / (tau1_ns * 1e-9)) : 1.0;
     alpha2 = (tau2_ns > 0.0) ? 1.0 - $exp(-STEP / (tau2_ns * 1e-9)) : 1.0;
+    alphaz = (tauz_ns > 0.0) ? 1.0 - $exp(-STEP / (tauz_ns * 1e-9)) : 1.0;
 
     // A held Gaussian sample a step has a one-sided density of 2 sigma^2 STEP at low frequency.
     sigma = noise_nv * 1e-9 / $sqrt(2.0 * STEP);
@@ -195,7 +201,7 @@ module fp_model;
 
     // LOOP
     vc1 = 0.0; u1 = 0.0; v1 = 0.0;
-    vc2 = 0.0; u2 = 0.0; v2 = 0.0;
+    vc2 = 0.0; iz = 0.0; u2 = 0.0; v2 = 0.0;
     noise = 0.0;
     late = 0;
     for (index = 0; index < 4; index = index + 1) held[index] = 0.0;
@@ -223,14 +229,15 @@ module fp_model;
         vx1 = v1 / gain1;
         i1 = (vin - vx1) / rin - share * (held[path] * vref + vx1) / rdac1[path];
         vc1 = vc1 + i1 / c1 * STEP;
-        u1 = vc1 / (1.0 + 1.0 / gain1);
+        u1 = (vc1 + rs1 * i1) / (1.0 + 1.0 / gain1);
         v1 = v1 + (u1 - v1) * alpha1;
 
         // INT2
         vx2 = v2 / gain2;
         i2 = (v1 - vx2) / r2 - share * (held[path] * vref + vx2) / rdac2[path];
         vc2 = vc2 + i2 / c2 * STEP;
-        u2 = (vc2 + rz * i2) / (1.0 + 1.0 / gain2);
+        iz = iz + (i2 - iz) * alphaz;
+        u2 = (vc2 + rz * iz) / (1.0 + 1.0 / gain2);
         v2_before = v2;
         v2 = v2 + (u2 - v2) * alpha2;
 
