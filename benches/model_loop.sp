@@ -165,7 +165,6 @@ op
 let ib2_ua = -i(Vib2)*1e6
 let vcm = v(VCM)
 let vcm2 = v(O2P)/2 + v(O2N)/2
-let decided = v(Q0) - v(QB0)
 let rdac1p0_ohm = (v(VREFP) - 0.6)/i(Vm1p0)
 let rdac1n0_ohm = (0.6 - v(VREFN))/i(Vm1n0)
 let rdac2p0_ohm = (v(VREFP) - 0.6)/i(Vm2p0)
@@ -185,7 +184,7 @@ let rdac2n3_ohm = (0.6 - v(VREFN))/i(Vm2n3)
 let rinp_ohm = (v(VREFP) - v(xinlegs.midp))/i(Vmgp)
 let rinn_ohm = (v(xinlegs.midn) - v(VREFN))/i(Vmgn)
 let r2_ohm = (v(VREFP) - 0.6)/i(Vmr2)
-print ib2_ua vcm vcm2 decided
+print ib2_ua vcm vcm2
 print rdac1p0_ohm rdac1n0_ohm rdac2p0_ohm rdac2n0_ohm rdac1p1_ohm rdac1n1_ohm rdac2p1_ohm rdac2n1_ohm
 print rdac1p2_ohm rdac1n2_ohm rdac2p2_ohm rdac2n2_ohm rdac1p3_ohm rdac1n3_ohm rdac2p3_ohm rdac2n3_ohm
 print rinp_ohm rinn_ohm r2_ohm
@@ -227,8 +226,12 @@ alter Lh1p = 1
 alter Lh1n = 1
 alter Lh2p = 1
 alter Lh2n = 1
-save O1P O1N O2P O2N Vleg1#branch Vleg2#branch
+save O1P O1N O2P O2N Q0 QB0 Vleg1#branch Vleg2#branch
 tran 50p 30n
+meas tran qhigh find v(Q0) at=0.95n
+meas tran qblow find v(QB0) at=0.95n
+let decided = qhigh - qblow
+print decided
 let vd1 = v(O1P) - v(O1N)
 let vd2 = v(O2P) - v(O2N)
 let ileg1 = i(Vleg1)
