@@ -5,7 +5,7 @@ WAKE    := build/signoff/fourpath.sim.wake/spec/wake/tt
 CORNER  ?= tt
 PYTHON_EXE ?= python3
 
-.PHONY: all deps build layout picture test run sine model offsets crossings signoff logic logic-leakage flow clean
+.PHONY: all deps build layout picture test run sine model model-corners mismatch offsets crossings signoff logic logic-leakage flow clean
 
 all: build
 
@@ -45,6 +45,27 @@ sine: build
 # the ones density at +0.5 and -0.5 of full scale. About 10 s of one core.
 model: deps
 	python3 scripts/model.py --build build/model --sndr --level 0.5 --level -0.5
+
+# MODEL BENCH BEYOND THE SIGN-OFF
+# The model bench at the two cold corners that the locked four leave out (fast with
+# low R and C, slow with high R and C), and ten mismatch draws at the two corners with
+# the lowest SNDR. signoff leaves every figure in spec/values.csv of each run folder,
+# which is copied to build/ here.
+MODEL_CORNERS    := ff_cold_low_rc ss_cold_high_rc
+MISMATCH_CORNERS ?= ss_cold ss_hot
+MISMATCH_SAMPLES ?= 10
+
+model-corners: build
+	@status=0; for corner in $(MODEL_CORNERS); do \
+	  $(SIGNOFF) sim crossings/crossings.toml model --corner $$corner || status=1; \
+	  cp build/signoff/crossings.sim.model/spec/values.csv build/model_$$corner.csv || status=1; \
+	done; exit $$status
+
+mismatch: build
+	@status=0; for corner in $(MISMATCH_CORNERS); do \
+	  $(SIGNOFF) sim $(CONFIG) model --corner $$corner --samples $(MISMATCH_SAMPLES) -j $(JOBS) || status=1; \
+	  cp build/signoff/fourpath.sim.model/spec/values.csv build/mismatch_$$corner.csv || status=1; \
+	done; exit $$status
 
 # COMPARATOR OFFSETS
 # Each slice's offset and last-bit memory on the extracted core, ten mismatch
