@@ -19,15 +19,16 @@
 * differential loop at DC only, leaves the common mode free as in the modulator, and is
 * open from 100 Hz up.
 
-* SUPPLY AND CONTROLS
+* SUPPLY, CONTROLS AND REFERENCES
+* VCM comes from fp_refdiv, so the common-mode loops see its 5 kOhm and 2 pF.
 Vdd VDD 0 {vdd}
 Ven ENS 0 {vdd}
 Ren ENS EN 1k
-Vcm VCM 0 0.6
 Vrefp REFPS 0 0.9
 Rrefp REFPS VREFP 10
 Vrefn REFNS 0 0.3
 Rrefn REFNS VREFN 10
+Xdiv VDD 0 EN VREFP VREFN VCM fp_refdiv
 Xbias VDD 0 EN IB1 IB2 fp_bias
 
 * INT1 AND ITS INPUT PATH
@@ -125,7 +126,8 @@ let vcm1 = v(OUTP1)/2 + v(OUTN1)/2
 let vcm2 = v(OUTP2)/2 + v(OUTN2)/2
 let vos1 = v(OUTP1) - v(OUTN1)
 let vos2 = v(OUTP2) - v(OUTN2)
-print vcm1 vcm2 vos1 vos2
+let vcm = v(VCM)
+print vcm vcm1 vcm2 vos1 vos2
 
 * DIFFERENTIAL LOOP OF INT1
 alter @Vdp1[acmag] = 1

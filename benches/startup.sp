@@ -1,10 +1,16 @@
 * bias start-up from power-down
 
-* SUPPLY AND ENABLE
+* SUPPLY, ENABLE AND REFERENCES
+* VCM comes from fp_refdiv, which EN gates like the bias, so VCM starts with EN
+* as it does in the part.
 Vdd VDD 0 {vdd}
 Ven ENS 0 pulse(0 {vdd} 100n 100p 100p 2u 4u)
 Ren ENS EN 50
-Vcm VCM 0 0.6
+Vrefp REFPS 0 0.9
+Rrefp REFPS VREFP 10
+Vrefn REFNS 0 0.3
+Rrefn REFNS VREFN 10
+Xdiv VDD 0 EN VREFP VREFN VCM fp_refdiv
 
 * BIAS WITH BOTH OTAS AS LOAD
 Xbias VDD 0 EN IB1 IB2 fp_bias
@@ -19,13 +25,14 @@ CLN2 OUTN2 0 100f
 
 .control
 set num_threads=1
-save EN i(Vm1) i(Vm2) i(Vdd)
+save EN VCM i(Vm1) i(Vm2) i(Vdd)
 tran 0.1n 1.1u
 
 * FINAL VALUE AND EDGE
 meas tran ib1_final avg i(Vm1) from=1.0u to=1.1u
 meas tran ib2_final avg i(Vm2) from=1.0u to=1.1u
 meas tran ib1_off avg i(Vm1) from=0 to=90n
+meas tran vcm_final avg v(VCM) from=1.0u to=1.1u
 let en_half = 0.5*vecmax(v(EN))
 meas tran t_en when v(EN)=en_half rise=1
 let ib1_final_ua = ib1_final*1e6
