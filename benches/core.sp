@@ -18,17 +18,14 @@ tran 50p 102n
 meas tran supply find v(vdd) at=1n
 let half = supply / 2
 let period = 7.8125e-9
-let missing = 0
-let errors = 0
-let worst = 0
-let delays = vector(4) * 0
 
-* CLOCK TO OUTPUT
-* Decision 1 of each comparator is +1 mV after -1 mV (Q rises), decision 2 the
-* opposite. Each delay runs to the later of Q and QB, since the switch slice
-* needs both.
+* CLOCK AND OUTPUT EDGES
+* Decision up of each comparator is +1 mV after -1 mV (Q rises), decision down
+* the opposite. Every time is printed in ns, and -1e9 for an edge that was not
+* found. scripts/pick.py takes each delay to the later of Q and QB, since the
+* switch slice needs both, fails an output that comes after the clock falls,
+* and picks the slowest slice.
 foreach k 0 1 2 3
-  let slowest = 0
   foreach m 1 2
     let start = ($k + 1 + 4 * $m) * period - 1e-9
     let edge = -1
@@ -38,42 +35,21 @@ foreach k 0 1 2 3
     let qcross = -1
     let qbcross = -1
     if $m eq 1
+      set decision = up
       meas tran qcross when v(q$k)=$&half rise=1 td=$&edge
       meas tran qbcross when v(xcore.qb$k)=$&half fall=1 td=$&edge
     else
+      set decision = down
       meas tran qcross when v(q$k)=$&half fall=1 td=$&edge
       meas tran qbcross when v(xcore.qb$k)=$&half rise=1 td=$&edge
     end
-    if edge lt 0 or fall lt 0 or qcross lt 0 or qbcross lt 0
-      let missing = missing + 1
-    else
-      let later = qcross
-      if qbcross gt later
-        let later = qbcross
-      end
-      if later gt fall
-        let errors = errors + 1
-      end
-      if later - edge gt slowest
-        let slowest = later - edge
-      end
-    end
-  end
-  let delays[$k] = slowest * 1e9
-  if slowest gt worst
-    let worst = slowest
+    let ck{$k}_{$decision}_ns = edge * 1e9
+    let ck{$k}_{$decision}_fall_ns = fall * 1e9
+    let q{$k}_{$decision}_ns = qcross * 1e9
+    let qb{$k}_{$decision}_ns = qbcross * 1e9
+    print ck{$k}_{$decision}_ns ck{$k}_{$decision}_fall_ns q{$k}_{$decision}_ns qb{$k}_{$decision}_ns
   end
 end
-
-let delay0_ns = delays[0]
-let delay1_ns = delays[1]
-let delay2_ns = delays[2]
-let delay3_ns = delays[3]
-let delay_ns = worst * 1e9
-if missing gt 0 or errors gt 0
-  let delay_ns = 1e3
-end
-print missing errors delay0_ns delay1_ns delay2_ns delay3_ns delay_ns
 .endc
 
 .end

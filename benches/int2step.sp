@@ -161,14 +161,6 @@ let share_rise_pct = 100*(tran1.at3 - tran1.before)/ideal3
 let share_fall_pct = 100*(tran2.before - tran2.at3)/ideal3
 let share_rise_10ns_pct = 100*(tran1.at10 - tran1.before)/ideal10
 let share_fall_10ns_pct = 100*(tran2.before - tran2.at10)/ideal10
-let share_pct = share_rise_pct
-if share_fall_pct lt share_pct
-  let share_pct = share_fall_pct
-end
-let share_10ns_pct = share_rise_10ns_pct
-if share_fall_10ns_pct lt share_10ns_pct
-  let share_10ns_pct = share_fall_10ns_pct
-end
 let rz_ohm = op1.rz_ohm
 let c2_pf = ac1.c2_pf
 let ib2_ua = op1.ib2_ua
@@ -176,13 +168,10 @@ let vcm2 = op1.vcm2
 let vos2_mv = op1.vos2_mv
 let decided = tran1.qhigh - tran1.qblow
 
-* A bias that did not start, an output off its common mode, a comparator left
-* undecided or a step of the wrong size fails the row.
-if (ib2_ua lt 2) or (abs(vcm2 - 0.6) gt 0.05) or (decided lt 1) or (istep_ua lt 2)
-  let share_pct = 0
-  let share_10ns_pct = 0
-end
+* SHARES AND CHECKS FOR THE PICK
+* scripts/pick.py takes the smaller share, and gives 0 for a bias that did not
+* start, an output off its common mode, an undecided comparator or a small step.
 print rz_ohm c2_pf rdac2_kohm istep_ua ib2_ua vcm2 vos2_mv decided
-print share_rise_pct share_fall_pct share_pct share_10ns_pct
+print share_rise_pct share_fall_pct share_rise_10ns_pct share_fall_10ns_pct
 .endc
 .end

@@ -129,7 +129,6 @@ let edge = vector(8)
 let ckedge = vector(8)
 let bit = vector(8)
 let doutdelay = vector(8)
-compose expected values 0 1 0 1
 let missing = 0
 let round = 0
 while round lt 2
@@ -203,65 +202,44 @@ while round lt 2
   let round = round + 1
 end
 
-* FIGURES
-* gap_pct is the longest gap against the narrowest window, park_margin_ps the
-* shortest time between a path's park and steering gates, dout_errors the
-* DOUT samples that missed the bit of the window just closed, ck_repeats the
-* comparator clocks that rose again in the period after their pulse, and
-* dout_delay_ps DOUT's change after the falling GCLK edge, for the test logic's
-* input delay.
+* WINDOW VALUES
+* Each window's width, space to the next, clock lead and the rest, in ps or V,
+* for scripts/pick.py, which prints the worst of them. gap_pct is the longest
+* gap against the narrowest window, park_margin_ps the shortest time between a
+* path's park and steering gates, dout_errors the DOUT samples that missed the
+* bit of the window just closed, ck_repeats the comparator clocks that rose
+* again in the period after their pulse, and dout_delay_ps DOUT's change after
+* the falling GCLK edge, for the test logic's input delay.
 if missing gt 0
   echo "error: $&missing windows without all their edges, no figures printed"
 else
-  let width = closing - opening
-  let space = following - closing
-  let lead = opening - ckrise
-  let overlap_ps = 0
-  if vecmin(space) lt 0
-    let overlap_ps = -1e12*vecmin(space)
-  end
-  let gap_ps = 1e12*vecmax(space)
-  let gap_pct = 100*vecmax(space)/vecmin(width)
-  let width0_ps = 0.5e12*(width[0] + width[4])
-  let width1_ps = 0.5e12*(width[1] + width[5])
-  let width2_ps = 0.5e12*(width[2] + width[6])
-  let width3_ps = 0.5e12*(width[3] + width[7])
-  let width_spread_ps = 1e12*(vecmax(width) - vecmin(width))
-  let lead0_ps = 0.5e12*(lead[0] + lead[4])
-  let lead1_ps = 0.5e12*(lead[1] + lead[5])
-  let lead2_ps = 0.5e12*(lead[2] + lead[6])
-  let lead3_ps = 0.5e12*(lead[3] + lead[7])
-  let lead_error_ps = 1e12*vecmax(abs(lead - period/2))
-  let ck_lead_ps = 1e12*vecmin(lead)
-  let ck_high_ps = 1e12*vecmin(ckfall - ckrise)
-  let ck_repeats = 0
-  let dout_errors = 0
+  let period_ps = 1e12*period
+  let threshold_v = threshold
+  print period_ps threshold_v
   let i = 0
   while i lt 8
-    if ckagain[i] gt threshold
-      let ck_repeats = ck_repeats + 1
-    end
-    let k = i - 4*floor(i/4)
-    if (bit[i] gt threshold) ne expected[k]
-      let dout_errors = dout_errors + 1
-    end
+    let window{$&i}_width_ps = 1e12*(closing[i] - opening[i])
+    let window{$&i}_space_ps = 1e12*(following[i] - closing[i])
+    let window{$&i}_lead_ps = 1e12*(opening[i] - ckrise[i])
+    let window{$&i}_ck_high_ps = 1e12*(ckfall[i] - ckrise[i])
+    let window{$&i}_ck_again_v = ckagain[i]
+    let window{$&i}_unpark_ps = 1e12*(opening[i] - unpark[i])
+    let window{$&i}_repark_ps = 1e12*(repark[i] - closing[i])
+    let window{$&i}_delay_ps = 1e12*(opening[i] - edge[i])
+    let window{$&i}_ck_delay_ps = 1e12*(ckrise[i] - ckedge[i])
+    let window{$&i}_dout_v = bit[i]
+    let window{$&i}_dout_delay_ps = 1e12*doutdelay[i]
+    print window{$&i}_width_ps window{$&i}_space_ps window{$&i}_lead_ps window{$&i}_ck_high_ps
+    print window{$&i}_ck_again_v window{$&i}_unpark_ps window{$&i}_repark_ps window{$&i}_delay_ps
+    print window{$&i}_ck_delay_ps window{$&i}_dout_v window{$&i}_dout_delay_ps
     let i = i + 1
   end
-  let park_margin_ps = 1e12*vecmin(opening - unpark)
-  if 1e12*vecmin(repark - closing) lt park_margin_ps
-    let park_margin_ps = 1e12*vecmin(repark - closing)
-  end
-  let window_delay_ps = 1e12*vecmax(opening - edge)
-  let ck_delay_ps = 1e12*vecmax(ckrise - ckedge)
-  let dout_delay_ps = 1e12*vecmax(doutdelay)
-  print overlap_ps gap_ps gap_pct width0_ps width1_ps width2_ps width3_ps width_spread_ps
-  print lead0_ps lead1_ps lead2_ps lead3_ps lead_error_ps ck_lead_ps ck_high_ps ck_repeats
-  print park_margin_ps dout_errors window_delay_ps ck_delay_ps dout_delay_ps
 end
 
 * POWER-UP RUN
-* EN rises at 2 ns and the first clock edge comes at 12 ns. powerup_overlap_ps
-* is the longest time for which two paths are on together.
+* EN rises at 2 ns and the first clock edge comes at 12 ns. Every span for
+* which two paths are on together is printed, and scripts/pick.py takes the
+* longest as powerup_overlap_ps.
 alterparam clockstart=12n
 alterparam enrise=2n
 reset
@@ -271,7 +249,7 @@ let threshold = supply/2
 let level = v(second)
 let moment = time
 let count = length(moment)
-let longest = 0
+let spans = 0
 let begin = -1
 let i = 0
 while i lt count
@@ -287,21 +265,21 @@ while i lt count
     if begin ge 0
       let j = i - 1
       let finish = moment[j] + (level[j] - threshold)*(moment[i] - moment[j])/(level[j] - level[i])
-      if finish - begin gt longest
-        let longest = finish - begin
-      end
+      let powerup_span{$&spans}_ps = 1e12*(finish - begin)
+      print powerup_span{$&spans}_ps
+      let spans = spans + 1
       let begin = -1
     end
   end
   let i = i + 1
 end
 if begin ge 0
-  if moment[count - 1] - begin gt longest
-    let longest = moment[count - 1] - begin
-  end
+  let powerup_span{$&spans}_ps = 1e12*(moment[count - 1] - begin)
+  print powerup_span{$&spans}_ps
+  let spans = spans + 1
 end
-let powerup_overlap_ps = 1e12*longest
-print powerup_overlap_ps
+let powerup_spans = spans
+print powerup_spans
 .endc
 
 .end

@@ -30,6 +30,5 @@ XDUT VDD 0 EN TEST VCM INP INN VGP VGN fp_input
 .meas tran vvgn find v(VGN) at=95n
 .meas tran ron_p_ohm param='(vinp - vcm)/((0.9 - vinp)/1e4 - (vvgp - 0.6)/10)'
 .meas tran ron_n_ohm param='(vcm - vinn)/((vinn - 0.3)/1e4 + (vvgn - 0.6)/10)'
-.meas tran ron_ohm param='max(ron_p_ohm, ron_n_ohm)'
 
 .end
