@@ -38,25 +38,34 @@ samples where the row has them.
 | Active power, 1.8 V, 27 C | at most 8 mW | 4.19 mW | tt | clean-clone `.ci/run`, commit 730d0a4, extracted core |
 | Power-down current, clock running, 1.0 to 1.5 us | at most 10 uA | 0.792 uA | ff_hot | clean-clone `.ci/run`, commit 730d0a4, extracted core |
 | Ones-density error at -0.5, 0, +0.5, 192 bits | at most 3% of span | 1.56% | every corner, 2 samples | clean-clone `.ci/run`, commit 730d0a4, extracted core |
-| Comparator clock to output, 1 mV, four slices | at most 2.5 ns | 2.432 ns, extracted | ss_hot | `signoff run signoff/core.toml` on the wide-finger drawing (the same deck as `comparator`), commit 13d0c93 |
+| Comparator clock to output, 1 mV, four slices | at most 2.5 ns | 2.432 ns, extracted | ss_hot | `signoff run signoff/core.toml` on the wide-finger drawing (the same deck as `comparator`), commit 56a8ed6 |
 | Test-mode count, d_cosim logic | 60 to 68 | 66 (64 to 66) | every corner, 2 samples | clean-clone `.ci/run`, commit 730d0a4, extracted core |
-| Window overlap at the switch gates | at most 0 ps | 0 ps | every corner | `signoff sim`, commit ae52d19 |
-| Longest window gap | at most 10% of a window | 3.53% at ss_hot | every corner | `signoff sim`, commit ae52d19 |
-| INT1 differential phase margin | at least 60 deg | 77.3 deg at ss_cold | every corner | `signoff sim`, commit ae52d19 |
-| INT2 differential phase margin | at least 60 deg | 61.0 deg at ss_cold | every corner | `signoff sim`, commit ae52d19 |
-| INT1, INT2 common-mode phase margin | at least 45 deg | 93.9 and 73.9 deg at ss_cold | every corner | `signoff sim`, commit ae52d19 |
-| Bias start-up from zero current | at most 500 ns | 176 ns at ss_cold | every corner | `signoff sim`, commit f2f6d2c |
-| Test-gate on-resistance, worse of the two gates (project row) | at most 100 Ohm | 85.4 Ohm at ss_hot | every corner | `signoff sim`, commit 8a56501 |
-| INT2 step share at 3 ns (project row) | at least 90% | 91.1% at ss_hot | every corner | `signoff sim`, commit ae52d19 |
-| Comparator clock lead, distance from T/2 (project row) | at most 200 ps | 39.4 ps at ff_hot | every corner | `signoff sim`, commit ae52d19 |
-| Window overlap from power-up, two latches set (project row) | at most 0 ps | 0 ps | every corner | `signoff sim`, commit ae52d19 |
-| core_delay, four comparators of the drawn core, 1 mV | at most 2.5 ns | 2.432 ns, extracted | ss_hot | `signoff run signoff/core.toml`, commit 13d0c93 |
+| Window overlap at the switch gates | at most 0 ps | 0 ps | every corner | `signoff sim`, commit 56a8ed6 |
+| Longest window gap | at most 10% of a window | 3.53% at ss_hot | every corner | `signoff sim`, commit 56a8ed6 |
+| INT1 differential phase margin | at least 60 deg | 77.3 deg at ss_cold | every corner | `signoff sim`, commit b6e632a |
+| INT2 differential phase margin | at least 60 deg | 61.0 deg at ss_cold | every corner | `signoff sim`, commit b6e632a |
+| INT1, INT2 common-mode phase margin | at least 45 deg | 92.7 and 74.5 deg at ss_cold | every corner | `signoff sim`, commit b6e632a |
+| Bias start-up from zero current | at most 500 ns | 176 ns at ss_cold | every corner | `signoff sim`, commit b6e632a |
+| Test-gate on-resistance, worse of the two gates (project row) | at most 100 Ohm | 85.4 Ohm at ss_hot | every corner | `signoff sim`, commit 56a8ed6 |
+| INT2 step share at 3 ns (project row) | at least 90% | 91.1% at ss_hot | every corner | `signoff sim`, commit 56a8ed6 |
+| Comparator clock lead, distance from T/2 (project row) | at most 200 ps | 39.4 ps at ff_hot | every corner | `signoff sim`, commit 56a8ed6 |
+| Window overlap from power-up, two latches set (project row) | at most 0 ps | 0 ps | every corner | `signoff sim`, commit 56a8ed6 |
+| core_delay, four comparators of the drawn core, 1 mV | at most 2.5 ns | 2.432 ns, extracted | ss_hot | `signoff run signoff/core.toml`, commit 56a8ed6 |
 | SNDR, -6 dBFS, 100 kHz, 1 MHz band | at least 62 dB | not built | | model |
 | Model against transistors, ones density | at most 2.5% | not built | tt | model |
 | Test-logic bench, failed checks | at most 0 | 0 | tt | `signoff sim ... logic`, commit 28adbbb |
 | Test-logic reset test, unknown outputs | at most 0 | 0 | tt | `signoff sim ... logic`, commit 28adbbb |
 | Routed test logic, detailed-route violations | at most 0 | 0 | the flow's own | `signoff sim`, commit 6f8e5e9 |
 | Routed test logic, worst slack, 5% derate | at least 0 ns | 0.243 ns (setup) at ss_n40C_1v60, 0.163 ns (hold) at ff_n40C_1v95 | the flow's own | `signoff sim`, commit 6f8e5e9 |
+
+The int2step, core, testgate and phases decks print every value that a worst case is taken from,
+such as each slice's clock and output edges, both step shares, both gates' resistance and each
+window's width, space and lead. Their post script, `scripts/pick.py`, takes the worst and prints
+the row's figure. A bias that did not start, an undecided comparator or a slice output that is
+missing or comes after its clock falls gives a failing figure, and a value that was not printed or
+is not a number makes the script exit non-zero. The stability and start-up decks take VCM from
+fp_refdiv on the reference pair, as the int2step deck does, so the common-mode loops see its
+5 kOhm and 2 pF, and in start-up the divider comes on with EN.
 
 The test logic has two Icarus benches of its own (`make logic`). The counting bench drives DOUT
 with counts inside, on the edges of and outside 64 ± 4, drops TEST and raises it again at several
@@ -260,7 +269,7 @@ under `$PDK_ROOT`, and `signoff`, the project's sign-off tool. Only a `signoff r
 line is `SIGNOFF PASS` is signed off.
 
     make run        # the whole modulator at tt: ones count, then the 128 bits after 1.5 us
-    make test       # unit tests of the bitstream and SNDR measurements
+    make test       # unit tests of the bitstream, SNDR and worst-case measurements
     make layout     # build/gds/fp_core.gds from layout/fp_core.py (part of make build)
     make picture    # doc/fp_core-layout.png
     make sine CORNER=ss_cold    # the whole circuit on a sine, scored for SNDR (about two hours)
@@ -282,9 +291,8 @@ configuration in `signoff/` from a clean clone.
 | `benches/` | ngspice decks for the benches of `signoff/fourpath.toml`, `signoff/core.toml` and `crossings/crossings.toml`; the four-slice `core.sp` serves as the comparator bench of both sign-off configurations, and `comparator.sp`, one schematic slice, runs at the crossings. `fp_testmode_tb.sv` and `fp_testmode_reset_tb.sv` are the Icarus benches of the test logic |
 | `rtl/` | the test-mode logic |
 | `model/` | the real-number model of the loop and its ideal parameter file |
-| `scripts/` | the bitstream and SNDR measurements, the behavioural loop calculation and the script that runs the logic benches |
+| `scripts/` | the bitstream and SNDR measurements, the worst-case picks of the bench decks (`pick.py`), the behavioural loop calculation and the script that runs the logic benches |
 | `flow/` | the OpenROAD flow configuration, SDC and script of the test logic |
-| `scripts/` | the bitstream and SNDR measurements, and the behavioural loop calculation |
 | `signoff/` | the sign-off configurations, their locked limits and the pending list |
 | `crossings/` | the configuration of the crossing corners, outside the sign-off |
 | `tests/` | unit tests, their cases and the planted faults |
