@@ -87,6 +87,8 @@ Cqbpin1 qb1 0 20f
 Cqbpin2 qb2 0 20f
 Cqbpin3 qb3 0 20f
 
+.options klu
+
 .subckt model_bench_clock_nand2 a b y vdd vss
 Xna y a mid vss sky130_fd_pr__nfet_01v8 w=6 l=0.25 ad=1.74 as=1.74 pd=12.58 ps=12.58
 Xnb mid b vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.25 ad=1.74 as=1.74 pd=12.58 ps=12.58
@@ -108,14 +110,14 @@ save v(xcomparator0.outp) v(xcomparator0.outn) v(xcomparator1.outp) v(xcomparato
 save v(xcomparator2.outp) v(xcomparator2.outn) v(xcomparator3.outp) v(xcomparator3.outn)
 
 * RAMP
-* Trials step by 1 mV from -23.5 mV to +23.5 mV after presets at -60 mV, so
+* Trials step by 1 mV from -21.5 mV to +21.5 mV after presets at -60 mV, so
 * every trial follows a 0, and then back down after presets at +60 mV, so
 * every trial follows a 1. Steps land in the reset phases.
 let pair = 7.8125e-9
 let first = 2e-9
-let levels = 48
+let levels = 44
 let step = 1e-3
-let range = 23.5e-3
+let range = 21.5e-3
 let preset = 60e-3
 let trials = 2*levels
 let trial = vector(trials)
@@ -157,6 +159,9 @@ end
 alter @vinp[pwl] = [ $plus ]
 alter @vinn[pwl] = [ $minus ]
 let stop = first + trials*pair
+* At reltol 1e-3 the trip points moved by 1 mV and one ramp went back and
+* forth, so the tolerance is held ten times tighter.
+option reltol=1e-4
 tran 500p $&stop
 meas tran supply find v(vdd) at=1n > /dev/null
 let half = supply/2
