@@ -248,16 +248,19 @@ while k lt 4
       let missing = missing + 1
     end
   end
-  let upchange[k] = up
-  let downchange[k] = down
-  let rising[k] = trial[up] - step/2
-  let falling[k] = trial[down] + step/2
+  if missing eq 0
+    let upchange[k] = up
+    let downchange[k] = down
+    let rising[k] = trial[up] - step/2
+    let falling[k] = trial[down] + step/2
+  end
   let k = k + 1
 end
 
 * CLOCK TO OUTPUT
 * From CK to the later of Q and QB, for the first trials after each change.
-* Trial n after the change lies n - 0.5 mV to n + 0.5 mV past the trip point.
+* Trial n after the change lies n mV to n + 1 mV past the trip point and is
+* taken at n + 0.5 mV.
 let depth = 8
 let delays = vector(8*depth)*0
 let overdrives = vector(8*depth)*0
@@ -314,8 +317,8 @@ end
 
 * REGENERATION
 * Least-squares slope of delay against ln(overdrive) over trials 1 to 7 of
-* both ramps. Trial 0 is left out, since its overdrive is not known to better
-* than a factor of two.
+* both ramps. Trial 0 is left out, since its overdrive can be anything below
+* 1 mV.
 let worst = vector(4)*0
 let regeneration = vector(4)
 let k = 0

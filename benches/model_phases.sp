@@ -9,11 +9,11 @@ Ven ensrc 0 pwl(0 0 0.1n 0 0.6n {vdd})
 Ren ensrc en 1k
 
 * CLOCK
-* Four short periods first take every slice through one window. A crossed
-* slice opens about 12 ps late at its first window, because the inner nodes
-* of its steering gate still hold the power-down state, so the measured round
-* starts only after each slice has been used once. The regular clock takes
-* over at the last falling edge of the short periods (regular).
+* Four short periods first take every slice through one window. At its first
+* window a crossed slice opens about 12 ps late, because the stack nodes of
+* its steering gate still hold the charge of the power-down state, so the
+* measured round starts only after every slice has been used once. The
+* regular clock takes over at the last falling edge of the short periods.
 .param period=7.8125n fast=4n
 .param regular={1n + 3.5*fast}
 Vfast fastsrc 0 pulse(0 {vdd} 0.95n 100p 100p {fast/2 - 100p} {fast} 4)
