@@ -216,12 +216,22 @@ print gain1_db gain2_db
 * FRONT-END NOISE
 * Input-referred to INT1's output over 1 kHz to 1 MHz, flicker included. An
 * estimate: ngspice has no periodic noise analysis, and the windows stand still.
+* The step copies are cut first, or they would copy the replica legs' noise into
+* the virtual grounds.
 alter @Vin[acmag] = 1
+alter @Fstep1p[gain] = 0
+alter @Fstep1n[gain] = 0
+alter @Fstep2p[gain] = 0
+alter @Fstep2n[gain] = 0
 noise v(O1P,O1N) Vin dec 20 1k 1meg
 let noise_total_uv = inoise_total*1e6
 print noise_total_uv
 
 * STEPS
+alter @Fstep1p[gain] = 1
+alter @Fstep1n[gain] = 1
+alter @Fstep2p[gain] = 1
+alter @Fstep2n[gain] = 1
 alter Lh1p = 1
 alter Lh1n = 1
 alter Lh2p = 1

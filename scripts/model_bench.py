@@ -83,28 +83,32 @@ def write_levels(root, folder):
 # FIGURES
 
 def read_figures(text):
-    """{name: value} of every `name = number` line; a name printed twice must agree."""
+    """{name: set of values} of every `name = number` line."""
     found = {}
     for name, word in FIGURE.findall(text):
         try:
             value = float(word.rstrip(","))
         except ValueError:
             continue
-        name = name.lower()
-        if name in found and not math.isclose(found[name], value, rel_tol=1e-9, abs_tol=1e-30):
-            raise BenchError(f"{name} is printed twice with different values")
-        found[name] = value
+        found.setdefault(name.lower(), set()).add(value)
     return found
 
 
 def need(figures, names, source):
+    """The values of the named figures; each must be printed, with one finite value."""
     missing = [name for name in names if name not in figures]
     if missing:
         raise BenchError(f"{source} printed no {', '.join(missing)}")
-    bad = [name for name in names if not math.isfinite(figures[name])]
-    if bad:
-        raise BenchError(f"{source}: {', '.join(bad)} not finite")
-    return [figures[name] for name in names]
+    values = []
+    for name in names:
+        printed = figures[name]
+        if len(printed) != 1:
+            raise BenchError(f"{source} printed {name} with {len(printed)} different values")
+        value = next(iter(printed))
+        if not math.isfinite(value):
+            raise BenchError(f"{source}: {name} is not finite")
+        values.append(value)
+    return values
 
 
 def run_deck(deck, folder):
@@ -261,9 +265,8 @@ def parameters(loop, phases, comparator, int1, int2):
     delays = need(comparator, [f"delay{k}_ns" for k in range(PATHS)], "model_comparator")
     params.update({f"offset_mv{k}": offsets[k] for k in range(PATHS)})
     params.update({f"delay_ns{k}": delays[k] for k in range(PATHS)})
-    regens = [comparator.get(f"regen{k}_ps") for k in range(PATHS)]
-    if all(value is not None for value in regens):
-        params.update({f"regen_ps{k}": max(regens[k], 0.0) for k in range(PATHS)})
+    regens = need(comparator, [f"regen{k}_ps" for k in range(PATHS)], "model_comparator")
+    params.update({f"regen_ps{k}": max(regens[k], 0.0) for k in range(PATHS)})
     for name, value in params.items():
         if not math.isfinite(value):
             raise BenchError(f"model parameter {name} is not finite")

@@ -17,6 +17,10 @@ def synthetic_step(resistance, capacitance, tau, tauz=0.0, current=4e-6, length=
     return time, 2 * current * (resistance * series + ramp / capacitance), current
 
 
+def as_printed(figures):
+    return {name: {value} for name, value in figures.items()}
+
+
 def loop_figures(**changes):
     figures = {"ib2_ua": 11.7, "vcm": 0.6, "vcm2": 0.59, "decided": 1.8, "rinp_ohm": 20e3, "rinn_ohm": 20e3,
                "r2_ohm": 32.7e3, "gain1_db": 40.0, "gain2_db": 51.0, "noise_total_uv": 50.0}
@@ -24,12 +28,13 @@ def loop_figures(**changes):
         figures.update({f"rdac1p{k}_ohm": 20e3, f"rdac1n{k}_ohm": 20e3, f"rdac2p{k}_ohm": 76.5e3,
                         f"rdac2n{k}_ohm": 76.5e3})
     figures.update(changes)
-    return figures
+    return as_printed(figures)
 
 
-PHASES = {"gap_ps": 200.0, **{f"width{k}_ps": 7600.0 + k for k in range(4)},
-          **{f"lead{k}_ns": 3.9 for k in range(4)}}
-COMPARATOR = {**{f"offset{k}_mv": float(k) for k in range(4)}, **{f"delay{k}_ns": 1.5 for k in range(4)}}
+PHASES = as_printed({"gap_ps": 200.0, **{f"width{k}_ps": 7600.0 + k for k in range(4)},
+          **{f"lead{k}_ns": 3.9 for k in range(4)}})
+COMPARATOR = as_printed({**{f"offset{k}_mv": float(k) for k in range(4)}, **{f"delay{k}_ns": 1.5 for k in range(4)},
+              **{f"regen{k}_ps": 50.0 for k in range(4)}})
 FITS = ((-1.2e3, 2.2e-12, 1.3e-9, 0.0, 1e-3), (9.8e3, 0.59e-12, 0.6e-9, 0.55e-9, 2e-3))
 
 
@@ -113,17 +118,18 @@ def test_replica_copies_the_device_line():
 
 
 def test_read_figures_takes_plot_prefixes_and_refuses_disagreement():
-    figures = model_bench.read_figures("Circuit: x = y\nib2_ua = 1.2e+01\nac1.gain1_db = 3.9e+01\n")
-    assert figures == {"ib2_ua": 12.0, "gain1_db": 39.0}
+    figures = model_bench.read_figures("Circuit: x = y\nib2_ua = 1.2e+01\nac1.gain1_db = 3.9e+01\nA2 = 1\nA2 = 2\n")
+    assert model_bench.need(figures, ["ib2_ua", "gain1_db"], "deck") == [12.0, 39.0]
+    # a kit warning's name that the bench never reads is no error, but a figure it reads twice is
     with pytest.raises(model_bench.BenchError):
-        model_bench.read_figures("a = 1\na = 2\n")
+        model_bench.need(figures, ["a2"], "deck")
 
 
 def test_need_refuses_missing_and_nan():
     with pytest.raises(model_bench.BenchError):
-        model_bench.need({"a": 1.0}, ["a", "b"], "deck")
+        model_bench.need({"a": {1.0}}, ["a", "b"], "deck")
     with pytest.raises(model_bench.BenchError):
-        model_bench.need({"a": float("nan")}, ["a"], "deck")
+        model_bench.need({"a": {float("nan")}}, ["a"], "deck")
 
 
 # PARAMETERS
