@@ -16,7 +16,7 @@ The split below is each source's share of the band-averaged input power.
 
 The sinks carry 1/f noise as well as white noise, and they give 77% of the 162 nV/rtHz at 1 kHz (tt).
 
-Note that the deck's replica step leg is a 20 kOhm resistor whose current Fstep1p and Fstep1n copy into both virtual grounds. The .noise run counts its thermal noise even though the leg only drives the step run. With both copies set to zero in a scratch copy of the deck, the front end gives 48.4 nV/rtHz at tt and 58.5 at ss_hot rather than 61.7 and 75.3. The four resistors set a floor of 36.5 nV/rtHz at tt and 44.8 at ss_hot. Even a noiseless fp_ota1 would lower the deck's ss_hot figure by only 11%.
+Note that the deck's replica step leg is a 20 kOhm resistor whose current Fstep1p and Fstep1n copy into both virtual grounds. The .noise run counted its thermal noise even though the leg only drives the step run. With both copies set to zero in a scratch copy of the deck, the front end gives 48.4 nV/rtHz at tt and 58.5 at ss_hot rather than 61.7 and 75.3. The deck now sets the copies to zero for its noise run, so the model bench's noise figure no longer holds the step leg. The four resistors set a floor of 36.5 nV/rtHz at tt and 44.8 at ss_hot. Even a noiseless fp_ota1 would lower the deck's ss_hot figure by only 11%.
 
 ## What was tried
 
