@@ -5,15 +5,22 @@ WAKE    := build/signoff/fourpath.sim.wake/spec/wake/tt
 CORNER  ?= tt
 PYTHON_EXE ?= python3
 
-.PHONY: all deps build layout picture test run sine model offsets crossings signoff logic logic-leakage flow clean
+.PHONY: all deps build layout core-netlist picture test run sine model offsets crossings signoff logic logic-leakage flow clean
 
 all: build
 
-build: build/fp_testmode_cosim.vvp layout
+build: build/fp_testmode_cosim.vvp core-netlist
 
 # DRAWN CORE
 layout:
 	$(PYTHON_EXE) layout/fp_core.py build/gds/fp_core.gds
+
+# CORE NETLIST FOR THE WHOLE CIRCUIT
+# Magic's extraction of the drawn core with each transistor's parallel fingers made one
+# device, which signoff/fourpath.toml simulates. signoff/core.toml keeps Magic's own.
+core-netlist: layout
+	$(SIGNOFF) extract signoff/core.toml fp_core
+	python3 scripts/merge_fingers.py build/extracted/fp_core.spice build/merged/fp_core.spice
 
 picture: layout
 	$(PYTHON_EXE) layout/fp_core_picture.py build/gds/fp_core.gds doc/fp_core-layout.png
