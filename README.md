@@ -74,7 +74,8 @@ sky130_fd_sc_hd ff_100C_1v95 Liberty after a plain synthesis (`make logic-leakag
 The drawn core passes DRC (KLayout deck and Magic's full rules), matches LVS (372 devices, 38
 ports) and is extracted for capacitance in `signoff/core.toml`. `signoff/fourpath.toml` lists
 fp_core with its layout, so the whole-circuit benches and the comparator bench run its
-extraction (660 transistors, `doc/fp_core.md`). The one density run made so far on the extracted core
+extraction (660 transistors, `doc/fp_core.md`) with the parallel fingers of each transistor
+merged into one device by `make build` (364 transistors, `doc/cost.md`). The one density run made so far on the extracted core
 (tt, +0.5 of full scale, commit 13d0c93) counted 143 ones, as the schematic core did.
 At ff_hot the first drawing's comparators kept a memory of their last bit of about 1.1 mV
 (extracted, outside the sign-off), so 1 mV after the opposite bit did not always decide there.
@@ -204,7 +205,11 @@ from 64 to 62 on the way.
 The extracted core adds devices back, because the extraction lists every finger. With the first
 drawing (1,100 transistors) a density run at tt took 2,723 s of CPU, and with the wide-finger
 drawing (660 transistors) 1,570 s, both at the old tolerances (commits 1cd215f and 13d0c93, 144
-and 143 ones, loaded machine). The clean-clone `.ci/run` of commit 730d0a4 (extracted core, new tolerances) took 29,201 s of
+and 143 ones, loaded machine). Since commit 051ac8c the whole-circuit configuration simulates the
+extraction with its parallel fingers merged (`scripts/merge_fingers.py`). Two density pairs at tt
+took 268 s and 215 s of CPU against 382 s and 341 s with Magic's netlist, with 142 ones in all
+four, and a pair at ss_cold and -0.5 of full scale took 204 s against 292 s (49 and 50 ones). The
+comparator delay at ss_hot stays 2.432 ns. The sign-off totals below predate the merge. The clean-clone `.ci/run` of commit 730d0a4 (extracted core, new tolerances) took 29,201 s of
 CPU, 487 core-minutes, on the earlier 8-core machine with three to four other ngspice runs beside
 it. The clean-clone `.ci/run` of commit 96dadfc on the present 8-core machine, held to seven cores
 with one other ngspice run on the eighth, took 12,822 s of CPU (214 core-minutes) and 34 minutes of

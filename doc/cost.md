@@ -72,15 +72,45 @@ A loop of this kind takes a different but equally valid path after a small distu
 
 ## Extracted core
 
-The extraction lists every finger, so the drawn core brings 660 transistors where its schematic has 372. Density runs at tt, +0.5 of full scale and no mismatch (commit 1930bbd, rig tolerances, two to five runs on the present 8-core machine at once) took:
+Magic lists every finger of the drawn core as a transistor of its own, 660 in all where the schematic has 372. `make build` therefore extracts the core (`signoff extract signoff/core.toml fp_core`) and passes the netlist through `scripts/merge_fingers.py`, which writes `build/merged/fp_core.spice` with 364 transistors. `signoff/fourpath.toml` names that file as the core's `extracted` netlist, so the whole-circuit benches, the comparator bench and the offset bench run it. `signoff/core.toml` still signs off the drawn core on Magic's own netlist.
 
-| Core | CPU (s) | Ones in 192 |
-|---|---|---|
-| Extracted | 275 | 142 |
-| Extracted, parallel fingers merged into one device each in a scratch copy | 206 | 143 |
-| Schematic | 174 | 143 |
+Fingers are merged when they have the same model, L, finger width, gate and bulk, and the same two source and drain nets in either order. The merged device keeps the finger width and gets `m=N mult=N`. Its junction areas and perimeters are summed side by side, with a reversed finger's source counted on the drain side, and each copy carries the mean because m multiplies them too. Every capacitor, the port order and the net names are kept, so the netlist holds all 2685 fF of Magic's wiring. Before each run signoff compares the netlist with the schematic (netgen: 402 devices on each side, circuits match uniquely) and checks it against Magic's capacitance. A netlist that fails is refused with "is not an extraction of this cell", and the row is not measured. We saw this for one merged device with a copy too few ("XSW3/Xstr/Xnc is nfet_01v8 W=24 L=0.25 in the schematic and W=16 L=0.25 in the layout") and for a netlist with three quarters of the capacitors dropped (504.5 fF against 2685 fF).
 
-The same extracted run at ss_cold took 362 s. Fewer fingers would save up to a quarter of a run, but the comparator's wider fingers would add drain junction to its regeneration nodes, where `core_delay` has 3% of margin, and the switch slices' wider fingers would add junction to the legs and virtual grounds. The merged netlist was a trial only, and the drawing is unchanged.
+### Why m and mult
+
+The kit's transistors (`libs.tech/combined`) take the total width as w, and ngspice bins them on w/nf under `ngbehavior=hsa`. Each corner's threshold shift, however, is scaled by terms in 1/w and 1/(w l) of the instance's own w, and the threshold mismatch is drawn once for each instance, with a sigma over sqrt(l w mult). A device of two 1 um fingers (nfet_01v8, L 0.25 um, VGS 0.9 V, VDS 1.8 V, 100 C, the kit's tt, ss and ff sections in ngspice) gave these drain currents:
+
+| Form | tt (uA) | ss (uA) | ff (uA) |
+|---|---|---|---|
+| Two fingers | 58.0214 | 45.0300 | 73.9363 |
+| w=1 m=2 mult=2 | 58.0214 | 45.0300 | 73.9363 |
+| w=2 nf=2 | 58.0214 | 46.6540 | 71.7219 |
+| w=1 nf=2 | 45.0480 | 34.5721 | 57.5215 |
+
+The form with nf and the total width bins correctly but moves the slow and fast corners by 3%, because the shift is then scaled for a 2 um device. m repeats the finger exactly, and mult=N gives the one draw the sigma of the whole area. In 150 instances each at tt_mm (VGS 0.6 V, near threshold), four separate 1 um fingers in parallel spread by 13.3% of their current (one sigma), one m=4 mult=4 device by 14.0% and a single finger by 29.5%. Two 8 um fingers with unequal drain areas, one of them reversed, and their merged device gave the same drain capacitance to 1 part in 10^9 in an AC run at ss.
+
+Mismatch samples now draw 364 devices where Magic's netlist drew 660, so a sample of the merged core is not the same sample of Magic's, although the spread should be the same. The offsets in `doc/comparator_offsets_tt.csv` and `doc/fp_core.md` come from Magic's netlist.
+
+### Runs
+
+Each run is `signoff sim` at commit 051ac8c with `--samples 0`. The runs of Magic's netlist used the same configuration with the `extracted` key taken out of the fp_core [[cell]]. CPU is user plus system time from `/usr/bin/time` for the whole command, on the 8-core machine with other runs on it (load 5 to 10).
+
+| Bench | Corner, level | Core netlist | CPU (s) | Figures |
+|---|---|---|---|---|
+| density, first pair | tt, +0.5 | Magic's, 660 transistors | 382 | 142 ones, idd_ua 2327.2 |
+| density, first pair | tt, +0.5 | merged, 364 transistors | 268 | 142 ones, idd_ua 2326.5 |
+| density, second pair | tt, +0.5 | Magic's | 341 | 142 ones, idd_ua 2327.2 |
+| density, second pair | tt, +0.5 | merged | 215 | 142 ones, idd_ua 2326.5 |
+| density | ss_cold, -0.5 | Magic's | 292 | 50 ones, idd_ua 1910.5, error_pct 1.04 |
+| density | ss_cold, -0.5 | merged | 204 | 49 ones, idd_ua 1908.0, error_pct 0.52 |
+| comparator | ss_hot | Magic's | 40 | delay_ns 2.432 (2.43197) |
+| comparator | ss_hot | merged | 21 | delay_ns 2.432 (2.43197) |
+
+The runs of each pair started together. The merged core cut the density runs by 30%, 37% and 30%, and halved the short comparator bench. The ones counts stay within one bit and the comparator delay is unchanged. A first ss_cold run of each netlist, not started together, gave the same figures (246 s and 339 s). The earlier trial at commit 1930bbd, with a merged copy made by hand, took 206 s against 275 s at tt (schematic core 174 s).
+
+Merging in the netlist leaves the drawing as it is. Wider drawn fingers would save as much, but they would add drain junction to the comparator's regeneration nodes, where `core_delay` has 3% of margin, and to the switch slices' legs and virtual grounds.
+
+Not run with the merged core: wake, testmode and powerdown, density at ss_hot, ff_hot and the other levels, every mismatch sample, and a whole sign-off, so its new total is not known.
 
 ## Fidelity
 
