@@ -209,7 +209,8 @@ and 143 ones, loaded machine). Since commit 051ac8c the whole-circuit configurat
 extraction with its parallel fingers merged (`scripts/merge_fingers.py`). Two density pairs at tt
 took 268 s and 215 s of CPU against 382 s and 341 s with Magic's netlist, with 142 ones in all
 four, and a pair at ss_cold and -0.5 of full scale took 204 s against 292 s (49 and 50 ones). The
-comparator delay at ss_hot stays 2.432 ns. The sign-off totals below predate the merge. The clean-clone `.ci/run` of commit 730d0a4 (extracted core, new tolerances) took 29,201 s of
+comparator delay at ss_hot stays 2.432 ns, and the wake, testmode and powerdown benches gave the
+same figures within one bit for about a third less CPU. The sign-off totals below predate the merge. The clean-clone `.ci/run` of commit 730d0a4 (extracted core, new tolerances) took 29,201 s of
 CPU, 487 core-minutes, on the earlier 8-core machine with three to four other ngspice runs beside
 it. The clean-clone `.ci/run` of commit 96dadfc on the present 8-core machine, held to seven cores
 with one other ngspice run on the eighth, took 12,822 s of CPU (214 core-minutes) and 34 minutes of

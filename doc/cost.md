@@ -105,12 +105,18 @@ Each run is `signoff sim` at commit 051ac8c with `--samples 0`. The runs of Magi
 | density | ss_cold, -0.5 | merged | 204 | 49 ones, idd_ua 1908.0, error_pct 0.52 |
 | comparator | ss_hot | Magic's | 40 | delay_ns 2.432 (2.43197) |
 | comparator | ss_hot | merged | 21 | delay_ns 2.432 (2.43197) |
+| testmode | tt | Magic's | 284 | count 64, pass 1, int1_mv 3.34 |
+| testmode | tt | merged | 193 | count 64, pass 1, int1_mv 4.04 |
+| powerdown | ff_hot | Magic's | 68 | idd_ua 0.7924, idd_early_ua 0.7926 |
+| powerdown | ff_hot | merged | 48 | idd_ua 0.7924, idd_early_ua 0.7926 |
+| wake | tt | Magic's | 289 | ones 94, ones_500ns 95, power_mw 4.187 |
+| wake | tt | merged | 179 | ones 95, ones_500ns 95, power_mw 4.1851 |
 
-The runs of each pair started together. The merged core cut the density runs by 30%, 37% and 30%, and halved the short comparator bench. The ones counts stay within one bit and the comparator delay is unchanged. A first ss_cold run of each netlist, not started together, gave the same figures (246 s and 339 s). The earlier trial at commit 1930bbd, with a merged copy made by hand, took 206 s against 275 s at tt (schematic core 174 s).
+The runs of each pair started together, except the two wake runs, which ran beside the powerdown pair and the testmode pair. The merged core cut the density runs by 30%, 37% and 30%, testmode by 32% and powerdown by 30%, and halved the short comparator bench. The ones counts stay within one bit, the comparator delay and the power-down current are unchanged, and testmode's int1_mv moved by 0.7 mV, against the 2.4 mV and 4.1 mV of the two mismatch samples in the clean-clone run of commit d5de195. A first ss_cold run of each netlist, not started together, gave the same figures (246 s and 339 s). The earlier trial at commit 1930bbd, with a merged copy made by hand, took 206 s against 275 s at tt (schematic core 174 s).
 
 Merging in the netlist leaves the drawing as it is. Wider drawn fingers would save as much, but they would add drain junction to the comparator's regeneration nodes, where `core_delay` has 3% of margin, and to the switch slices' legs and virtual grounds.
 
-Not run with the merged core: wake, testmode and powerdown, density at ss_hot, ff_hot and the other levels, every mismatch sample, and a whole sign-off, so its new total is not known.
+Not run with the merged core: wake and testmode away from tt, density at ss_hot, ff_hot and the other levels, every mismatch sample, and a whole sign-off, so its new total is not known.
 
 ## Fidelity
 
