@@ -112,7 +112,7 @@ Each run is `signoff sim` at commit 051ac8c with `--samples 0`. The runs of Magi
 | wake | tt | Magic's | 289 | ones 94, ones_500ns 95, power_mw 4.187 |
 | wake | tt | merged | 179 | ones 95, ones_500ns 95, power_mw 4.1851 |
 
-The runs of each pair started together, except the two wake runs, which ran beside the powerdown pair and the testmode pair. The merged core cut the density runs by 30%, 37% and 30%, testmode by 32% and powerdown by 30%, and halved the short comparator bench. The ones counts stay within one bit, the comparator delay and the power-down current are unchanged, and testmode's int1_mv moved by 0.7 mV, against the 2.4 mV and 4.1 mV of the two mismatch samples in the clean-clone run of commit d5de195. A first ss_cold run of each netlist, not started together, gave the same figures (246 s and 339 s). The earlier trial at commit 1930bbd, with a merged copy made by hand, took 206 s against 275 s at tt (schematic core 174 s).
+The runs of each pair started together, except the two wake runs, which ran beside the powerdown pair and the testmode pair. The merged core cut the density runs by 30%, 37% and 30%, testmode by 32% and powerdown by 30%, and halved the short comparator bench. The ones counts stay within one bit, the comparator delay and the power-down current are unchanged, and testmode's int1_mv moved by 0.7 mV, against the 2.4 mV and 4.1 mV of the two mismatch samples in the clean-clone run of commit d5de195 (tt, schematic). A first ss_cold run of each netlist, not started together, gave the same figures (246 s and 339 s). The earlier trial at commit 1930bbd, with a merged copy made by hand, took 206 s against 275 s at tt (schematic core 174 s).
 
 Merging in the netlist leaves the drawing as it is. Wider drawn fingers would save as much, but they would add drain junction to the comparator's regeneration nodes, where `core_delay` has 3% of margin, and to the switch slices' legs and virtual grounds.
 
