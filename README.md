@@ -51,7 +51,8 @@ samples where the row has them.
 | Comparator clock lead, distance from T/2 (project row) | at most 200 ps | 39.4 ps at ff_hot | every corner | `signoff sim`, commit 56a8ed6 |
 | Window overlap from power-up, two latches set (project row) | at most 0 ps | 0 ps | every corner | `signoff sim`, commit 56a8ed6 |
 | core_delay, four comparators of the drawn core, 1 mV | at most 2.5 ns | 2.432 ns, extracted | ss_hot | `signoff run signoff/core.toml`, commit 56a8ed6 |
-| SNDR, -6 dBFS, 100 kHz, 1 MHz band | at least 62 dB | not built | | model |
+| SNDR, -6 dBFS, 100 kHz, 1 MHz band | at least 62 dB | 63.26 dB at ss_hot | every corner, 3 samples | `signoff sim ... model`, commit 8891f81, model on schematic block runs |
+| Same (stretch) | at least 68 dB | 63.26 dB, missed | every corner, 3 samples | same run |
 | Model against transistors, ones density | at most 2.5% | not built | tt | model |
 | Test-logic bench, failed checks | at most 0 | 0 | tt | `signoff sim ... logic`, commit 28adbbb |
 | Test-logic reset test, unknown outputs | at most 0 | 0 | tt | `signoff sim ... logic`, commit 28adbbb |
@@ -141,58 +142,25 @@ core at reltol=3e-4, but the extracted core has not been run there at that toler
 
 ### Real-number model
 
-`model/fp_model.sv` is a real-number model of the loop for Icarus. It steps the differential loop
-equations at T/32 with forward Euler: INT1 as Rin, the path's Rdac1 and C1, and INT2 as R2, the
-path's Rdac2 and C2 in series with Rz, whose output is the charge on C2 plus Rz times its input
-current. Each OTA has a finite gain, which every resistor sees as a virtual ground at v/A, and
-each integrator's output follows through a first-order closed-loop lag (tau1, tau2), which the
-model bench fits to a step run of the integrator with its real loads. Window k conducts in the
-master periods n with n mod 4 = k for one period less the gap, and comparator k+1 samples INT2 a
-lead before its own window opens. Its decision takes delay_ns at 1 mV of overdrive plus regen_ps
-times ln(1 mV / overdrive). A decision that is not ready when its window opens is lost, as the
-StrongARM resets then: the NOR latch keeps feeding the path's previous bit, DOUT carries that bit,
-and the model reports the count of such decisions as late_decisions.
-Every resistor and capacitor moves by the square root of rc. White input noise is added from a
-seeded Gaussian sequence at the model step.
+`model/fp_model.sv` is a real-number model of the loop for Icarus, and the `model` bench of
+`signoff/fourpath.toml` (`scripts/model_bench.py`) gives it the block values of the corner and
+mismatch sample that it runs at: each integrator's lag, series term and capacitor fitted to a step
+run with its real loads, each OTA's gain, each path's legs, R2, the front end's input noise from
+`.noise` (an estimate), each window's width, gap and lead, and each comparator's offset, delay and
+regeneration time. It then scores a -6 dBFS, 101.5625 kHz tone over 1 MHz on 2^15 bits.
+`doc/model.md` gives the equations, the bench and the figures. At commit 8891f81 (model,
+schematic block runs):
 
-The parameters are read from `+params=FILE`, one `name value` a line, and a name that is left out
-keeps its default. An unknown name or a line without a number stops the run. Per-path names end
-in the path number (`offset_mv2`).
+| Corner | Clean | Nominal with noise | Three samples with noise and mismatch |
+|---|---|---|---|
+| tt | 69.13 dB | 66.86 dB | 65.82 to 67.12 dB |
+| ss_hot | 66.30 dB | 63.72 dB | 63.26 to 63.76 dB |
+| ss_cold | 69.60 dB | 66.95 dB | 65.60 to 66.91 dB |
+| ff_hot | 68.81 dB | 68.21 dB | 66.95 to 67.75 dB |
 
-| Parameter | Default | Unit |
-|---|---|---|
-| rc | 1.0 | share of nominal |
-| rin_kohm, rdac1_kohm, r2_kohm, rz_kohm, rdac2_kohm | 20, 20, 32.7, 9.2, 76.5 | kOhm |
-| c1_pf, c2_pf | 1.933, 0.556 | pF |
-| vref | 0.6 | V |
-| gain1_db, tau1_ns | 52, 2.5 | dB, ns |
-| gain2_db, tau2_ns | 52, 1.3 | dB, ns |
-| gap_ps | 185 | ps |
-| width_psK, rdac1_errK, rdac2_errK | 0 | ps, relative |
-| lead_nsK, delay_nsK, regen_psK, offset_mvK | 3.90625, 0, 0, 0 | ns, ns, ps, mV |
-| noise_nv | 0 (off) | nV/rtHz, input-referred |
-
-The default lags of 2.5 ns and 1.3 ns are the behavioural loop's. The noise density is meant to be sized
-from a `.noise` run of the front end, which has not been made, so it stays at zero.
-
-`scripts/model.py` compiles the model into a build folder, runs it with vvp and scores the bits
-written after 1.5 us. `make model` runs it at the defaults, and at commit 4a58932 gave (model):
-
-| Run | Result |
-|---|---|
-| -6 dBFS, 101.5625 kHz (26 cycles in 2^15 bits), 1 MHz band | 70.04 dB SNDR, tone at -5.83 dBFS |
-| +0.5 of full scale, 2048 bits | 0.75537 ones density |
-| -0.5 of full scale, 2048 bits | 0.24463 ones density |
-
-These are the model at its default parameters, not parameters taken from block runs, so the `sndr`
-row stays in `signoff/pending`. The densities sit above 0.75 because the gap takes 2.4% off
-the feedback. The run takes about 13 s of one core. With `model/ideal.txt` (no lag, no gain
-error, no gap) the model gives 67.56 dB on the same tone and 0.75000 and 0.25000 on the two
-levels, against 68.4 dB from `scripts/loopcalc.py`, which samples INT2 one model step later.
-
-The model leaves out the comparators' metastability and memory of the last bit, the
-switch resistance, the common mode, the OTAs' slewing and output swing, the poles above the
-closed-loop lag, the charge injection of the switches, and mismatch of Rin, R2 and the capacitors.
+The `sndr` row is met at every corner. ss_hot misses the loop's own targets of 67 dB clean and
+64 dB with noise and mismatch, and stands in `signoff/pending`
+(`doc/failures/loop-ss_hot-margin.md`). One run of the bench takes about 90 s of CPU.
 
 ### Comparator offsets
 

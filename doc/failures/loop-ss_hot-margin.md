@@ -1,0 +1,17 @@
+# Loop: margin at ss_hot on the model bench
+
+The model bench (commit 8891f81, schematic block runs) gives 66.30 dB at ss_hot without noise or mismatch and 63.26 to 63.76 dB over three mismatch samples with the `.noise` estimate of 58.5 nV/rtHz, against the loop's own targets of 67 dB and 64 dB. The `sndr` row's 62 dB is met. The other corners meet both targets (`doc/model.md`).
+
+## Cause
+
+The kit moves R and C to 1.33 of nominal at ss_hot, and the capacitors are centred for RC 0.9 to keep the low-RC corners stable with the OTAs' lags. Every coefficient of the loop is then 0.68 of its target, the noise transfer function is weak, and the shaped noise in the band is about 3 dB above that of the other corners. The input noise is also highest there (the resistors are larger and hotter).
+
+## Attempts
+
+1. A quieter fp_ota1 (doubled tail, longer sinks). It cut the front end's noise by 6 to 12%, but INT1's phase margin fell to 59.3 deg at ss_cold and 48 deg at tt, so the cell was left as it was (`doc/failures/fp_ota1-front-end-noise.md`).
+2. The loop's coefficients moved one at a time by 10% on the model, with the nominal ss_hot and ss_cold block values: C1, C2, Rdac2 and R2. None lifted ss_hot above 66.3 dB, and each that helped ss_cold cost ss_hot.
+3. An in-band NTF zero on the model: a cross-coupled 1.8 to 2.6 MOhm pair from INT2's output to INT1's virtual ground, ideal, lifts ss_hot to 67.2 to 67.3 dB clean and every other corner by 1 to 4 dB.
+
+## Fix
+
+Not made. The NTF zero is the lever that works, but it changes the architecture and needs a distributed model of the 2.2 MOhm res_high_po (about 0.37 pF along it), damping, an overload reset and a recovery bench before it can go into the circuit. Until then ss_hot stands in `signoff/pending` with the figures above.
