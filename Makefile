@@ -56,8 +56,9 @@ model: deps
 # MODEL BENCH BEYOND THE SIGN-OFF
 # The model bench at the two cold corners that the locked four leave out (fast with
 # low R and C, slow with high R and C), and ten mismatch draws at the two corners with
-# the lowest SNDR. signoff leaves every figure in spec/values.csv of each run folder,
-# which is copied to build/ here.
+# the lowest SNDR. Each run empties its folder, so the figures are copied to build/:
+# the bench's output at the crossings, which have no row, and the sndr row's value of
+# every sample.
 MODEL_CORNERS    := ff_cold_low_rc ss_cold_high_rc
 MISMATCH_CORNERS ?= ss_cold ss_hot
 MISMATCH_SAMPLES ?= 10
@@ -65,7 +66,7 @@ MISMATCH_SAMPLES ?= 10
 model-corners: build
 	@status=0; for corner in $(MODEL_CORNERS); do \
 	  $(SIGNOFF) sim crossings/crossings.toml model --corner $$corner || status=1; \
-	  cp build/signoff/crossings.sim.model/spec/values.csv build/model_$$corner.csv || status=1; \
+	  cp build/signoff/crossings.sim.model/spec/model/$$corner/command.log build/model_$$corner.log || status=1; \
 	done; exit $$status
 
 mismatch: build
