@@ -3,8 +3,9 @@ Design review
 
 The plan was reviewed before design work by readers who had only the specification and
 the plan. Each finding below was worked as a concrete case and fixed in the plan before
-the first circuit was drawn. A second reading of the plan added cases R2-1 to R2-4, and a
-reading of the first circuit's netlists and benches added R3-1 to R3-9. The last column
+the first circuit was drawn. A second reading of the plan added cases R2-1 to R2-4, a
+reading of the first circuit's netlists and benches added R3-1 to R3-9, and a reading of
+the landed design with its model, drawn core and benches added R4-1 to R4-15. The last column
 names the bench or run that covers the finding, or says that it has not run yet and which
 part will cover it.
 
@@ -44,20 +45,21 @@ part will cover it.
        65.7 dB at the extremes.
      - major
      - Coefficients centred at 1.05 of nominal, worst corner carried into the budget.
-     - not yet run: the real-number model at every corner
+     - the ``model`` bench at every corner with three samples (``doc/model.md``)
    * - 5
      - A Johnson counter with NOR decoding closes two windows on Q edges and two on QN edges,
        an fs/4 width pattern that costs more than 20 dB at ss_hot.
      - blocker
      - Four identical retiming flops and identical non-overlap gates after the decoder; the
        phases bench prints all four widths.
-     - ``phases`` at every corner; the model (not yet built) takes the widths per path
+     - ``phases`` at every corner; the model bench takes each path's width
    * - 6
      - A resistor end left floating while its window is off dumps 7 to 11% of the DAC charge
        into the virtual ground when the window opens.
      - blocker
      - Each leg is parked at VCM while its window is off; Rdac2 is drawn narrow.
-     - ``fp_fbswitch``; ``density`` at every corner; ``model_agreement`` (not yet built)
+     - ``fp_fbswitch``; ``density`` at every corner; ``model_agreement`` (not yet built; the
+       model has no charge term per window yet)
    * - 7
      - A NAND SR latch after a PMOS-input StrongARM reads the reset state as set and reset
        together, so the held bit is lost every cycle.
@@ -70,7 +72,7 @@ part will cover it.
        never acts.
      - minor
      - Reset asserted asynchronously by EN low, released through a two-flop synchroniser.
-     - ``testmode`` in d_cosim; ``logic_reset`` and the flow (not yet built)
+     - ``testmode`` in d_cosim; ``logic_reset`` and the flow slack rows
    * - 9
      - With the test short on the pin side of Rin, a source left on the pins through 50 Ohm
        passes most of its differential to the loop.
@@ -102,15 +104,15 @@ part will cover it.
      - major
      - OTA1 input pair with L of at least 1 um; the model takes per-path offsets, delays and
        the ``.noise`` input noise.
-     - not yet run: the model
+     - the model bench (each path's offset, delay and lead, and ``.noise`` of the front end)
    * - 14
      - A comparator that samples a full period ahead of its window leaves no loop response
        at the next sample, about 57 dB SQNR.
      - blocker
      - Sampling at the falling edge in the window before its own, with Rz in series with C2
        as the direct path.
-     - ``fp_phases`` comparator clocks; ``wake`` at tt; the model and the planted Rz fault
-       (not yet built)
+     - ``fp_phases`` comparator clocks; ``wake`` at tt; the planted Rz fault, caught by
+       ``sndr`` (61.25 dB at tt with Rz dropped)
    * - R2-1
      - The only sign-off configuration is of kind models, so the drawn core would get no
        DRC, LVS or extraction, and ``density`` and ``comparator`` would run on the schematic
@@ -136,7 +138,8 @@ part will cover it.
      - The kit's parameters give RC 0.73 of nominal at low R and C and -40 C. The model is to
        run there with fast and slow transistors, and the coefficients recentred if it misses.
      - the lock's ss_cold corner now has low R and C (RC 0.73); the capacitors are centred
-       for RC 0.9 after ``scripts/loopcalc.py``; the model is not yet built
+       for RC 0.9 after ``scripts/loopcalc.py``; ``make model-corners`` runs the model bench
+       with fast transistors and low R and C at -40 C
    * - R2-4
      - The SNDR budget counted path mismatch at one sigma; a two-sigma part misses 62 dB.
      - major
@@ -145,7 +148,7 @@ part will cover it.
      - ``fp_dacres`` and ``fp_input`` sizes (0.06% each from the kit's coefficients); a
        10-seed mismatch run of ``phases`` at tt outside the sign-off gives 3.23 ps rms of
        each path's width about the four-path mean (commit 00c98b7), above 2.3 ps; about
-       1.2 ps of it comes from the fp_fbswitch slices; the model sweep is not yet built
+       1.2 ps of it comes from the fp_fbswitch slices; ``make mismatch`` runs ten model draws
    * - R3-1
      - INT2's loop crossed over at 40 MHz and its 200 x 1 um pair hung about as much
        capacitance on each virtual ground as C2, so an Rdac2 current step reached only 8 to
@@ -204,8 +207,9 @@ part will cover it.
    * - R3-7
      - fp_ota1 was never run in ``.noise``.
      - minor
-     - Not done yet. The model takes ``.noise`` of both OTAs.
-     - not yet built: the model
+     - The model bench runs ``.noise`` of the front end with fp_ota1 in INT1 and its real
+       loads. fp_ota1 and the four resistors give 48.4 nV/rtHz at tt (an estimate).
+     - model bench (``noise_nv``)
    * - R3-8
      - A -6 dBFS sine gave 57.4 dB at tt, 60.4 dB at ss_hot and 40.5 dB at ss_cold, against
        67.6 dB for the plan's NTF scored the same way.
@@ -224,3 +228,113 @@ part will cover it.
      - The figure is the average from 1.0 to 1.5 us, and the 0.5 us before it is printed
        beside it.
      - ``powerdown`` (0.790 uA at ff_hot in the clean-clone run, 0.790 uA the 0.5 us before)
+   * - R4-1
+     - The model gave 61.9 dB at ss_cold and 63.7 dB at ff_hot without noise or mismatch, from
+       fitted virtual-ground capacitances, while the transistor sines gave 66.0 dB at ff_hot
+       and were limited by a harmonic at ss_cold.
+     - blocker
+     - The ``model`` bench fits each integrator's lag, series term and capacitor to a step run
+       with its real loads at the corner and sample, and takes each OTA's loaded gain. The
+       model now gives 69.13, 66.30, 69.60 and 68.81 dB clean at tt, ss_hot, ss_cold and
+       ff_hot. ss_hot misses the 67 dB target, and three attempts to re-close it are recorded.
+       The model's SNDR beside the transistor sines is not run yet.
+     - row ``sndr`` at every corner with three samples (63.26 dB worst, at ss_hot);
+       ``doc/model.md``; ``doc/failures/loop-ss_hot-margin.md``; ss_hot listed in
+       ``signoff/pending``
+   * - R4-2
+     - Path mismatch cost 3 to 5 dB on the model at the legs' 0.06% a path, and window width
+       mismatch 2.2 dB.
+     - major
+     - The model takes each path's Rdac1 and Rdac2 from its own legs and each window's width
+       from the phases deck, at each sample. With them the three samples lie within 1.3 dB of
+       the nominal run at every corner (1.35 dB at most, ss_cold). The legs and windows are not
+       resized.
+     - row ``sndr`` with samples; ``make mismatch`` (ten draws at ss_hot and ss_cold);
+       window width stays listed in ``signoff/pending``
+   * - R4-3
+     - The model held a late path's legs off until its decision came, while the circuit's NOR
+       latch feeds the previous bit for the whole window.
+     - major
+     - A decision that is not ready when its window opens is lost. The latch's previous bit
+       is fed back and carried by DOUT, and the model counts such decisions.
+     - ``tests/test_model.py`` (a comparator slower than its lead); ``late_decisions`` printed
+       by the model bench (0 at every corner)
+   * - R4-4
+     - Odd-order distortion limits the transistor sine at the slow corners, and the model has
+       no term for it.
+     - blocker
+     - Not done yet. The source is to be found with block runs and given to the model.
+     - not yet run; listed under ``model`` in ``signoff/pending``
+   * - R4-5
+     - The sine's SNDR moves with the simulator's tolerance well past where a count does.
+     - major
+     - The sine deck runs at reltol 3e-4. Runs at two tolerances and a converged estimate are
+       not done yet.
+     - ``make sine``; ``sine-after-fix`` in ``signoff/pending``
+   * - R4-6
+     - With EN low about 199 nA flows from the input source through Rin, the reset gates and
+       the common-mode sense strings.
+     - minor
+     - Not done yet.
+     - not yet run
+   * - R4-7
+     - The stability and start-up benches held VCM with an ideal source.
+     - minor
+     - Both benches take VCM from fp_refdiv on the reference pair. Every margin holds (INT2
+       61.0 deg and its common mode 74.5 deg at ss_cold) and start-up settles in 176 ns at
+       ss_cold.
+     - ``stability``, ``startup`` (``signoff sim``, commit b6e632a)
+   * - R4-8
+     - The decks picked worsts in ``.control`` code that no test exercised.
+     - minor
+     - The decks print every value, and ``scripts/pick.py`` picks the row's figure, with
+       tests for each pick and each guard.
+     - ``tests/test_pick.py``; ``int2step``, ``comparator``, ``core``, ``testgate``, ``phases``
+       with the same figures as before
+   * - R4-9
+     - The pending list, README and review table described the model and the core wrongly in
+       places.
+     - minor
+     - Corrected with this change.
+     - ``signoff/pending``, README, this table
+   * - R4-10
+     - The sign-off took 214 to 248 core-minutes before the model and agreement benches.
+     - blocker
+     - The whole-circuit benches simulate the drawn core with its parallel fingers merged
+       (``scripts/merge_fingers.py``, built by ``make build``), 30 to 37% less CPU a run
+       with the same counts. The model bench takes about 90 s a run.
+     - ``doc/cost.md``; the clean-clone run's core-minutes in the README
+   * - R4-11
+     - A comparator lead shorter than T/2 spreads over the corners and lets a late decision
+       flip Q in mid-window.
+     - blocker
+     - The lead stays at T/2 from matched chains. The model takes each path's measured lead
+       (3.87 to 3.95 ns) and each comparator's delay and regeneration time.
+     - ``comparator_clock_lead``; model bench
+   * - R4-12
+     - A resonator resistor for an in-band NTF zero was sized for the wrong capacitors and
+       its spread capacitance can make it grow in overload.
+     - major
+     - No resonator is built. On the model an ideal 1.8 to 2.6 MOhm pair lifts ss_hot to
+       67.2 dB clean. It needs a distributed model, damping, an overload reset and a recovery
+       bench first.
+     - ``doc/model.md`` (model study); ``loop-margin-ss_hot`` in ``signoff/pending``
+   * - R4-13
+     - The kit gives about 0.07% a path for the Rdac1 legs, and 0.03% needs six times the
+       area.
+     - major
+     - The model draws each path's legs from the kit at every sample. Ten draws at ss_hot and
+       ss_cold are recorded.
+     - ``make mismatch`` (``doc/model.md``)
+   * - R4-14
+     - The noise term of 40 nV/rtHz was below the resistors' own floor.
+     - major
+     - The model bench takes the front end's input-referred noise from ``.noise`` at each
+       corner, flicker in, as an estimate: 48.4, 58.5, 40.5 and 49.8 nV/rtHz at tt, ss_hot,
+       ss_cold and ff_hot.
+     - model bench (``noise_nv``)
+   * - R4-15
+     - The drawn core cost 6.4 dB at ss_hot on the transistor sine.
+     - blocker
+     - Not done yet.
+     - not yet run; ``sine-after-fix`` in ``signoff/pending``
