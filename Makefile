@@ -57,16 +57,22 @@ model: deps
 # The model bench at the two cold corners that the locked four leave out (fast with
 # low R and C, slow with high R and C), and ten mismatch draws at the two corners with
 # the lowest SNDR. Each run empties its folder, so the figures are copied to build/:
-# the bench's output at the crossings, which have no row, and the sndr row's value of
-# every sample.
+# the bench's output and parameters at the crossings, which have no row, with a second
+# model run on the same parameters without noise, and the sndr row's value of every
+# sample.
 MODEL_CORNERS    := ff_cold_low_rc ss_cold_high_rc
 MISMATCH_CORNERS ?= ss_cold ss_hot
 MISMATCH_SAMPLES ?= 10
+CROSSING_MODEL   := build/signoff/crossings.sim.model/spec/model
 
 model-corners: build
 	@status=0; for corner in $(MODEL_CORNERS); do \
 	  $(SIGNOFF) sim crossings/crossings.toml model --corner $$corner || status=1; \
-	  cp build/signoff/crossings.sim.model/spec/model/$$corner/command.log build/model_$$corner.log || status=1; \
+	  cp $(CROSSING_MODEL)/$$corner/command.log build/model_$$corner.log || status=1; \
+	  sed 's/^noise_nv .*/noise_nv 0/' $(CROSSING_MODEL)/$$corner/params.txt > build/model_$$corner.clean.txt || status=1; \
+	  python3 scripts/model.py --build build/model_clean --params build/model_$$corner.clean.txt --sndr \
+	    > build/model_$$corner.clean.log || status=1; \
+	  echo "$$corner: $$(grep '^sndr_db' build/model_$$corner.log), without noise $$(grep '^sndr_db' build/model_$$corner.clean.log)"; \
 	done; exit $$status
 
 mismatch: build
