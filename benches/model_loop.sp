@@ -78,9 +78,11 @@ CWW0 W0 0 15f  ; fp_top wire estimate
 CWWOFF WOFF 0 45f
 
 * COMPARATORS
-* Comparator 0 holds its decision with its clock high, the other three are in
-* reset. Each Q and QB carries about 20 fF for the DOUT mux and the D pin.
-Vckh ckhsrc 0 {vdd}
+* Comparator 0 is clocked at 0.2 ns and holds its decision on the 30 mV that
+* INT2 is held at, the other three are in reset. An initial condition on its
+* latch instead stalled the step run at some mismatch samples. Each Q and QB
+* carries about 20 fF for the DOUT mux and the D pin.
+Vckh ckhsrc 0 pulse(0 {vdd} 0.2n 100p 100p 1 2)
 Rckh ckhsrc CKH 50
 Vckl cklsrc 0 0
 Rckl cklsrc CKL 50
@@ -100,7 +102,12 @@ CQ2 Q2 0 20f
 CQB2 QB2 0 20f
 CQ3 Q3 0 20f
 CQB3 QB3 0 20f
-.ic v(xcmp0.outp)={vdd} v(xcmp0.outn)=0 v(xcmp0.held)={vdd} v(xcmp0.held_b)=0
+
+* OPERATING POINT
+* Some mismatch samples found no operating point by gmin stepping and fell back
+* to source stepping in every analysis. Starting from the common mode avoids it.
+.nodeset v(O1P)=0.6 v(O1N)=0.6 v(O2P)=0.615 v(O2N)=0.585 v(G1P)=0.6 v(G1N)=0.6
+.nodeset v(G2P)=0.6 v(G2N)=0.6 v(VCM)=0.6
 
 * FP_CORE WIRE ESTIMATES
 CWG1P G1P 0 20f
@@ -112,14 +119,14 @@ CWINN O2N 0 12f
 
 * STEPS
 * 0.3 V across a replica leg, copied into one virtual ground and out of the
-* other: an Rdac2 step into INT2 at 1 ns and an Rdac1 step into INT1 at 17 ns,
-* after INT2's record.
-Vedge2 EDGE2 0 pulse(0 0.3 1n 100p 100p 1 2)
+* other: an Rdac2 step into INT2 at 4 ns, once comparator 0 has decided, and an
+* Rdac1 step into INT1 at 20 ns, after INT2's record.
+Vedge2 EDGE2 0 pulse(0 0.3 4n 100p 100p 1 2)
 Xrleg2 EDGE2 LEG2B 0 sky130_fd_pr__res_high_po w=0.69 l=161.3
 Vleg2 LEG2B 0 0
 Fstep2p 0 G2P Vleg2 1
 Fstep2n G2N 0 Vleg2 1
-Vedge1 EDGE1 0 pulse(0 0.3 17n 100p 100p 1 2)
+Vedge1 EDGE1 0 pulse(0 0.3 20n 100p 100p 1 2)
 Xrleg1 EDGE1 LEG1B 0 sky130_fd_pr__res_high_po w=4.4 l=269.9
 Vleg1 LEG1B 0 0
 Fstep1p 0 G1P Vleg1 1
@@ -237,9 +244,9 @@ alter Lh1n = 1
 alter Lh2p = 1
 alter Lh2n = 1
 save O1P O1N O2P O2N Q0 QB0 Vleg1#branch Vleg2#branch
-tran 50p 30n
-meas tran qhigh find v(Q0) at=0.95n
-meas tran qblow find v(QB0) at=0.95n
+tran 50p 33n
+meas tran qhigh find v(Q0) at=3.95n
+meas tran qblow find v(QB0) at=3.95n
 let decided = qhigh - qblow
 print decided
 let vd1 = v(O1P) - v(O1N)

@@ -319,11 +319,11 @@ def main(argv=None):
         check_loop(loop)
 
         # INTEGRATOR FITS
-        # INT2's step comes at 1.05 ns and INT1's at 17.05 ns, both edges centred. The fits
+        # INT2's step comes at 4.05 ns and INT1's at 20.05 ns, both edges centred. The fits
         # span a period and a half, over which each step's next samples fall.
         steps = read_steps(folder / "steps.txt")
-        time2, response2, current2 = step_window(steps, "vd2", "ileg2", 1.05e-9, 12e-9)
-        time1, response1, current1 = step_window(steps, "vd1", "ileg1", 17.05e-9, 12e-9)
+        time2, response2, current2 = step_window(steps, "vd2", "ileg2", 4.05e-9, 12e-9)
+        time1, response1, current1 = step_window(steps, "vd1", "ileg1", 20.05e-9, 12e-9)
         int2 = fit_step(time2, response2, current2, series_lag=True)
         int1 = fit_step(time1, response1, current1)
 
