@@ -103,12 +103,6 @@ CQB2 QB2 0 20f
 CQ3 Q3 0 20f
 CQB3 QB3 0 20f
 
-* OPERATING POINT
-* Some mismatch samples found no operating point by gmin stepping and fell back
-* to source stepping in every analysis. Starting from the common mode avoids it.
-.nodeset v(O1P)=0.6 v(O1N)=0.6 v(O2P)=0.615 v(O2N)=0.585 v(G1P)=0.6 v(G1N)=0.6
-.nodeset v(G2P)=0.6 v(G2N)=0.6 v(VCM)=0.6
-
 * FP_CORE WIRE ESTIMATES
 CWG1P G1P 0 20f
 CWG1N G1N 0 20f
