@@ -247,9 +247,12 @@ line is `SIGNOFF PASS` is signed off.
     make run        # the whole modulator at tt: ones count, then the 128 bits after 1.5 us
     make test       # unit tests of the bitstream, SNDR and worst-case measurements
     make layout     # build/gds/fp_core.gds from layout/fp_core.py (part of make build)
+    make core-netlist   # build/merged/fp_core.spice, the extraction with parallel fingers merged (part of make build)
     make picture    # doc/fp_core-layout.png
     make sine CORNER=ss_cold    # the whole circuit on a sine, scored for SNDR (about two hours)
     make model      # the real-number loop model at its tt defaults: SNDR and two densities
+    make model-corners  # the model bench at the two cold crossings, with and without noise
+    make mismatch   # ten model bench draws at ss_hot and ss_cold (MISMATCH_CORNERS, MISMATCH_SAMPLES)
     make offsets    # each comparator slice's offset, ten mismatch samples at tt (extracted core)
     make crossings  # each block's shortest bench at the crossing corners
     make flow       # fp_testmode routed on sky130hd in build/flow, slack at the slow and fast corners
@@ -264,12 +267,12 @@ configuration in `signoff/` from a clean clone.
 |---|---|
 | `cells/` | one SPICE subcircuit for each block; `fp_int1`, `fp_int2`, `fp_core` and `fp_top` are the levels above the leaf cells, and `fp_core.spice` also holds the wire estimates of the schematic slices |
 | `layout/` | the klayout.db script of the drawn core and its picture |
-| `benches/` | ngspice decks for the benches of `signoff/fourpath.toml`, `signoff/core.toml` and `crossings/crossings.toml`; the four-slice `core.sp` serves as the comparator bench of both sign-off configurations, and `comparator.sp`, one schematic slice, runs at the crossings. `fp_testmode_tb.sv` and `fp_testmode_reset_tb.sv` are the Icarus benches of the test logic |
+| `benches/` | ngspice decks for the benches of `signoff/fourpath.toml`, `signoff/core.toml` and `crossings/crossings.toml`; the four-slice `core.sp` serves as the comparator bench of both sign-off configurations, and `comparator.sp`, one schematic slice, runs at the crossings. `model_loop.sp`, `model_phases.sp` and `model_comparator.sp` are the model bench's block decks. `fp_testmode_tb.sv` and `fp_testmode_reset_tb.sv` are the Icarus benches of the test logic |
 | `rtl/` | the test-mode logic |
 | `model/` | the real-number model of the loop and its ideal parameter file |
-| `scripts/` | the bitstream and SNDR measurements, the worst-case picks of the bench decks (`pick.py`), the behavioural loop calculation and the script that runs the logic benches |
+| `scripts/` | the bitstream and SNDR measurements, the worst-case picks of the bench decks (`pick.py`), the model bench (`model_bench.py`) and the model runner, the finger merge of the core's extraction, the behavioural loop calculation and the script that runs the logic benches |
 | `flow/` | the OpenROAD flow configuration, SDC and script of the test logic |
 | `signoff/` | the sign-off configurations, their locked limits and the pending list |
 | `crossings/` | the configuration of the crossing corners, outside the sign-off |
 | `tests/` | unit tests, their cases and the planted faults |
-| `doc/` | the design review table, the drawn core, the sine runs, the crossings and the design failures met |
+| `doc/` | the design review table, the drawn core, the model and its figures, the sine runs, the crossings, the cost of a run and the design failures met |
