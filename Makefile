@@ -58,8 +58,7 @@ model: deps
 # low R and C, slow with high R and C), and ten mismatch draws at the two corners with
 # the lowest SNDR. Each run empties its folder, so the figures are copied to build/:
 # the bench's output and parameters at the crossings, which have no row, with a second
-# model run on the same parameters without noise, and the sndr row's value of every
-# sample.
+# model run on the same parameters without noise, and the SNDR of every sample.
 MODEL_CORNERS    := ff_cold_low_rc ss_cold_high_rc
 MISMATCH_CORNERS ?= ss_cold ss_hot
 MISMATCH_SAMPLES ?= 10
@@ -78,7 +77,9 @@ model-corners: build
 mismatch: build
 	@status=0; for corner in $(MISMATCH_CORNERS); do \
 	  $(SIGNOFF) sim $(CONFIG) model --corner $$corner --samples $(MISMATCH_SAMPLES) -j $(JOBS) || status=1; \
-	  cp build/signoff/fourpath.sim.model/spec/values.csv build/mismatch_$$corner.csv || status=1; \
+	  grep -H '^sndr_db' build/signoff/fourpath.sim.model/spec/model/$${corner}_sample_*/command.log \
+	    > build/mismatch_$$corner.txt || status=1; \
+	  echo "$$corner: $$(wc -l < build/mismatch_$$corner.txt) of $(MISMATCH_SAMPLES) samples scored"; \
 	done; exit $$status
 
 # COMPARATOR OFFSETS
