@@ -235,10 +235,10 @@ part will cover it.
      - blocker
      - The ``model`` bench fits each integrator's lag, series term and capacitor to a step run
        with its real loads at the corner and sample, and takes each OTA's loaded gain. The
-       model now gives 69.13, 66.30, 69.60 and 68.81 dB clean at tt, ss_hot, ss_cold and
+       model now gives 68.30, 65.81, 69.14 and 69.75 dB clean at tt, ss_hot, ss_cold and
        ff_hot. ss_hot misses the 67 dB target, and three attempts to re-close it are recorded.
        The model's SNDR beside the transistor sines is not run yet.
-     - row ``sndr`` at every corner with three samples (63.26 dB worst, at ss_hot);
+     - row ``sndr`` at every corner with three samples (62.14 dB worst, at ss_hot);
        ``doc/model.md``; ``doc/failures/loop-ss_hot-margin.md``; ss_hot listed in
        ``signoff/pending``
    * - R4-2
@@ -246,9 +246,9 @@ part will cover it.
        mismatch 2.2 dB.
      - major
      - The model takes each path's Rdac1 and Rdac2 from its own legs and each window's width
-       from the phases deck, at each sample. With them the three samples lie within 1.3 dB of
-       the nominal run at every corner (1.35 dB at most, ss_cold). The legs and windows are not
-       resized.
+       from the phases deck, at each sample. With them and each sample's own noise seed, the
+       three samples lie within 2.2 dB of the nominal run (ss_cold) and within 1.5 dB at the
+       other corners. The legs and windows are not resized.
      - row ``sndr`` with samples; ``make mismatch`` (ten draws at ss_hot and ss_cold);
        window width stays listed in ``signoff/pending``
    * - R4-3

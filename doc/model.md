@@ -54,31 +54,37 @@ Notes on the bench:
 
 ## Results
 
-All figures below are the model on schematic block runs, from `signoff sim signoff/fourpath.toml model` at commit 8891f81 (three mismatch samples, and `--samples 0` for the nominal run). The clean figure is the nominal run's parameters with `noise_nv 0`, run through `scripts/model.py`.
+All figures below are the model on schematic block runs, from `signoff sim signoff/fourpath.toml model` at commit 7ab6ed4 (three mismatch samples, and `--samples 0` for the nominal run). The clean figure is the nominal run's parameters with `noise_nv 0`, run through `scripts/model.py`.
 
 | Corner | RC | Noise (nV/rtHz, estimate) | Clean | Nominal with noise | Three samples with noise and mismatch |
 |---|---|---|---|---|---|
-| tt | 1.0 | 48.4 | 69.13 dB | 66.86 dB | 65.82 to 67.12 dB |
-| ss_hot | 1.33 | 58.5 | 66.30 dB | 63.72 dB | 63.26 to 63.76 dB |
-| ss_cold | 0.73 | 40.5 | 69.60 dB | 66.95 dB | 65.60 to 66.91 dB |
-| ff_hot | 0.79 | 49.8 | 68.81 dB | 68.21 dB | 66.95 to 67.75 dB |
+| tt | 1.0 | 48.4 | 68.30 dB | 67.02 dB | 65.79 to 66.75 dB |
+| ss_hot | 1.33 | 58.5 | 65.81 dB | 63.58 dB | 62.14 to 63.66 dB |
+| ss_cold | 0.73 | 40.5 | 69.14 dB | 67.44 dB | 65.26 to 66.65 dB |
+| ff_hot | 0.79 | 49.8 | 69.75 dB | 67.83 dB | 66.54 to 67.16 dB |
+| ff_cold_low_rc (crossing) | 0.74 | 40.1 | 68.20 dB | 66.90 dB | not run |
+| ss_cold_high_rc (crossing) | | 47.0 | 66.86 dB | 65.95 dB | not run |
 
-The `sndr` row (at least 62 dB) is met at every corner and sample. The stretch row (68 dB) is missed everywhere. The loop's own targets are at least 67 dB clean and at least 64 dB for every sample with noise and mismatch. ss_hot misses both, and the other three corners meet both.
+The crossings are `make model-corners` at the same commit (fast or slow transistors, -40 C, 1.62 V, low or high R and C).
+
+The `sndr` row (at least 62 dB) is met at every corner and sample, by 0.14 dB at ss_hot. The stretch row (68 dB) is missed everywhere. The loop's own targets are at least 67 dB clean and at least 64 dB for every sample with noise and mismatch. ss_hot misses both, and so does the slow, cold crossing with high R and C. The other corners meet the clean target, and tt, ss_cold and ff_hot meet the 64 dB one.
+
+A single tone over 2^15 bits is itself an estimate. The same ss_hot parameters (sample 3) with six noise seeds gave 62.12 to 63.81 dB, and a change of a block value by a few parts in a thousand moves a clean run by up to 1 dB. The figures above hold for the fixed seeds of the sign-off, which CI repeats exactly.
 
 Block values behind the nominal runs:
 
 | Corner | gain1, gain2 (dB) | tau1 (ns) | C1 fit (pF) | Rz fit (kOhm) | C2 fit (pF) | tau2, tauz (ns) | gap (ps) | lead (ns) | delay at 1 mV (ns) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 39.6, 52.1 | 1.31 | 2.21 | 9.79 | 0.589 | 0.59, 0.58 | 184.6 | 3.91 to 3.92 | 1.11 |
-| ss_hot | 39.5, 50.7 | 1.76 | 2.37 | 11.87 | 0.684 | 0.78, 0.78 | 265.9 | 3.87 to 3.88 | 1.61 |
-| ss_cold | 37.4, 53.2 | 1.18 | 2.03 | 7.95 | 0.514 | 0.45, 0.46 | 235.6 | 3.90 | 1.57 |
-| ff_hot | 40.2, 46.6 | 1.10 | 1.96 | 8.85 | 0.525 | 0.53, 0.52 | 159.8 | 3.94 to 3.95 | 0.96 |
+| tt | 39.6, 52.1 | 1.31 | 2.21 | 9.76 | 0.589 | 0.58, 0.59 | 184.6 | 3.91 to 3.92 | 1.11 |
+| ss_hot | 39.5, 50.7 | 1.76 | 2.37 | 11.74 | 0.683 | 0.78, 0.78 | 265.9 | 3.87 to 3.88 | 1.61 |
+| ss_cold | 37.4, 53.2 | 1.18 | 2.03 | 7.96 | 0.514 | 0.46, 0.45 | 235.6 | 3.90 | 1.58 |
+| ff_hot | 40.2, 46.6 | 1.10 | 1.96 | 8.83 | 0.526 | 0.52, 0.53 | 159.8 | 3.94 to 3.95 | 0.96 |
 
-INT1's gain with its real load is only 37 to 40 dB, because R2 loads its folded cascode, against the 52 dB that the model's default assumed. The fitted C1 is 11 to 14% above the drawn capacitor, since INT1 settles its slope slowly after a step. The ss_cold loop is no longer the weak one once the lags come from the step runs (69.6 dB clean, where the fitted virtual-ground capacitances gave 61.9 dB).
+INT1's gain with its real load is only 37 to 40 dB, because R2 loads its folded cascode, against the 52 dB that the model's default assumed. The fitted C1 is 11 to 14% above the drawn capacitor, since INT1 settles its slope slowly after a step. The ss_cold loop is no longer the weak one once the lags come from the step runs (69.1 dB clean, where the fitted virtual-ground capacitances gave 61.9 dB).
 
 ## The ss_hot margin
 
-At ss_hot the resistors and capacitors are 1.33 times slower than nominal, and the capacitors are centred for RC 0.9, so the loop's coefficients are 0.68 of their targets and the noise transfer function is weak. The model studies below were run on the nominal ss_hot and ss_cold parameters of the runs above, without noise. Single runs scatter by about 0.5 dB.
+At ss_hot the resistors and capacitors are 1.33 times slower than nominal, and the capacitors are centred for RC 0.9, so the loop's coefficients are 0.68 of their targets and the noise transfer function is weak. The model studies below were run on the nominal ss_hot and ss_cold parameters of the bench at commit 8891f81 (66.30 and 69.60 dB clean there, within the scatter of the figures above), without noise. Single runs scatter by about 0.5 dB.
 
 | Change | ss_hot | ss_cold |
 |---|---|---|

@@ -1,6 +1,6 @@
 # Loop: margin at ss_hot on the model bench
 
-The model bench (commit 8891f81, schematic block runs) gives 66.30 dB at ss_hot without noise or mismatch and 63.26 to 63.76 dB over three mismatch samples with the `.noise` estimate of 58.5 nV/rtHz, against the loop's own targets of 67 dB and 64 dB. The `sndr` row's 62 dB is met. The other corners meet both targets (`doc/model.md`).
+The model bench (commit 7ab6ed4, schematic block runs) gives 65.81 dB at ss_hot without noise or mismatch and 62.14 to 63.66 dB over three mismatch samples with the `.noise` estimate of 58.5 nV/rtHz, against the loop's own targets of 67 dB and 64 dB. The `sndr` row's 62 dB is met by 0.14 dB. tt, ss_cold and ff_hot meet both targets, and the slow, cold crossing with high R and C misses them as well (66.86 dB clean) (`doc/model.md`).
 
 ## Cause
 
@@ -9,7 +9,7 @@ The kit moves R and C to 1.33 of nominal at ss_hot, and the capacitors are centr
 ## Attempts
 
 1. A quieter fp_ota1 (doubled tail, longer sinks). It cut the front end's noise by 6 to 12%, but INT1's phase margin fell to 59.3 deg at ss_cold and 48 deg at tt, so the cell was left as it was (`doc/failures/fp_ota1-front-end-noise.md`).
-2. The loop's coefficients moved one at a time by 10% on the model, with the nominal ss_hot and ss_cold block values: C1, C2, Rdac2 and R2. None lifted ss_hot above 66.3 dB, and each that helped ss_cold cost ss_hot.
+2. The loop's coefficients moved one at a time by 10% on the model, with the nominal ss_hot and ss_cold block values of commit 8891f81: C1, C2, Rdac2 and R2. None lifted ss_hot above its 66.3 dB there, and each that helped ss_cold cost ss_hot.
 3. An in-band NTF zero on the model: a cross-coupled 1.8 to 2.6 MOhm pair from INT2's output to INT1's virtual ground, ideal, lifts ss_hot to 67.2 to 67.3 dB clean and every other corner by 1 to 4 dB.
 
 ## Fix
