@@ -190,13 +190,31 @@ print rdac1p0_ohm rdac1n0_ohm rdac2p0_ohm rdac2n0_ohm rdac1p1_ohm rdac1n1_ohm rd
 print rdac1p2_ohm rdac1n2_ohm rdac2p2_ohm rdac2n2_ohm rdac1p3_ohm rdac1n3_ohm rdac2p3_ohm rdac2n3_ohm
 print rinp_ohm rinn_ohm r2_ohm
 
+* STEPS
+* The step run goes first. Run after the small-signal analyses and their
+* alterations, it could not leave its first time point at some mismatch samples.
+save O1P O1N O2P O2N Q0 QB0 Vleg1#branch Vleg2#branch
+tran 50p 33n
+meas tran qhigh find v(Q0) at=3.95n
+meas tran qblow find v(QB0) at=3.95n
+let decided = qhigh - qblow
+print decided
+let vd1 = v(O1P) - v(O1N)
+let vd2 = v(O2P) - v(O2N)
+let ileg1 = i(Vleg1)
+let ileg2 = i(Vleg2)
+set wr_singlescale
+set wr_vecnames
+wrdata steps.txt vd1 vd2 ileg1 ileg2
+save all
+
 * OTA GAINS
+* Antiphase sources at the gates, at 100 Hz where the chokes are open. The
+* ratio of output to gate difference is the OTA's gain with its real load.
 alter Lh1p = 1G
 alter Lh1n = 1G
 alter Lh2p = 1G
 alter Lh2n = 1G
-* Antiphase sources at the gates, at 100 Hz where the chokes are open. The
-* ratio of output to gate difference is the OTA's gain with its real load.
 alter @Vin[acmag] = 0
 alter @Vdp1[acmag] = 1
 alter @Vdn1[acmag] = 1
@@ -227,29 +245,6 @@ alter @Fstep2n[gain] = 0
 noise v(O1P,O1N) Vin dec 20 1k 1meg
 let noise_total_uv = inoise_total*1e6
 print noise_total_uv
-
-* STEPS
-alter @Fstep1p[gain] = 1
-alter @Fstep1n[gain] = 1
-alter @Fstep2p[gain] = 1
-alter @Fstep2n[gain] = 1
-alter Lh1p = 1
-alter Lh1n = 1
-alter Lh2p = 1
-alter Lh2n = 1
-save O1P O1N O2P O2N Q0 QB0 Vleg1#branch Vleg2#branch
-tran 50p 33n
-meas tran qhigh find v(Q0) at=3.95n
-meas tran qblow find v(QB0) at=3.95n
-let decided = qhigh - qblow
-print decided
-let vd1 = v(O1P) - v(O1N)
-let vd2 = v(O2P) - v(O2N)
-let ileg1 = i(Vleg1)
-let ileg2 = i(Vleg2)
-set wr_singlescale
-set wr_vecnames
-wrdata steps.txt vd1 vd2 ileg1 ileg2
 quit
 .endc
 .end
