@@ -13,7 +13,6 @@ import os
 import re
 import subprocess
 import sys
-import time
 from pathlib import Path
 
 import numpy as np
@@ -112,7 +111,6 @@ def need(figures, names, source):
 
 
 def run_deck(deck, folder):
-    started = time.process_time()
     result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True)
     log = Path(folder) / (Path(deck).stem + ".log")
     log.write_text(result.stdout + result.stderr)
@@ -313,7 +311,6 @@ def main(argv=None):
         write_levels(ROOT, folder)
         figures = {}
         for deck in DECKS:
-            started = time.process_time()
             figures[deck] = run_deck(ROOT / "benches" / deck, folder)
         loop = figures["model_loop.sp"]
         check_loop(loop)
