@@ -235,7 +235,7 @@ part will cover it.
      - blocker
      - The ``model`` bench fits each integrator's lag, series term and capacitor to a step run
        with its real loads at the corner and sample, and takes each OTA's loaded gain. The
-       model now gives 68.30, 65.81, 69.14 and 69.75 dB clean at tt, ss_hot, ss_cold and
+       model now gives 68.30, 65.28, 69.14 and 69.75 dB clean at tt, ss_hot, ss_cold and
        ff_hot. ss_hot misses the 67 dB target, and three attempts to re-close it are recorded.
        The model's SNDR beside the transistor sines is not run yet.
      - row ``sndr`` at every corner with three samples (62.14 dB worst, at ss_hot);

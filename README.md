@@ -51,7 +51,7 @@ samples where the row has them.
 | Comparator clock lead, distance from T/2 (project row) | at most 200 ps | 39.4 ps at ff_hot | every corner | `signoff sim`, commit 56a8ed6 |
 | Window overlap from power-up, two latches set (project row) | at most 0 ps | 0 ps | every corner | `signoff sim`, commit 56a8ed6 |
 | core_delay, four comparators of the drawn core, 1 mV | at most 2.5 ns | 2.432 ns, extracted | ss_hot | `signoff run signoff/core.toml`, commit 56a8ed6 |
-| SNDR, -6 dBFS, 100 kHz, 1 MHz band | at least 62 dB | 62.14 dB at ss_hot | every corner, 3 samples | `signoff sim ... model`, commit 7ab6ed4, model on schematic block runs |
+| SNDR, -6 dBFS, 100 kHz, 1 MHz band | at least 62 dB | 62.14 dB at ss_hot | every corner, 3 samples | `signoff sim ... model`, commit e09b572, model on schematic block runs |
 | Same (stretch) | at least 68 dB | 62.14 dB, missed | every corner, 3 samples | same run |
 | Model against transistors, ones density | at most 2.5% | not built | tt | model |
 | Test-logic bench, failed checks | at most 0 | 0 | tt | `signoff sim ... logic`, commit 28adbbb |
@@ -148,13 +148,13 @@ mismatch sample that it runs at: each integrator's lag, series term and capacito
 run with its real loads, each OTA's gain, each path's legs, R2, the front end's input noise from
 `.noise` (an estimate), each window's width, gap and lead, and each comparator's offset, delay and
 regeneration time. It then scores a -6 dBFS, 101.5625 kHz tone over 1 MHz on 2^15 bits.
-`doc/model.md` gives the equations, the bench and the figures. At commit 7ab6ed4 (model,
+`doc/model.md` gives the equations, the bench and the figures. At commit e09b572 (model,
 schematic block runs):
 
 | Corner | Clean | Nominal with noise | Three samples with noise and mismatch |
 |---|---|---|---|
 | tt | 68.30 dB | 67.02 dB | 65.79 to 66.75 dB |
-| ss_hot | 65.81 dB | 63.58 dB | 62.14 to 63.66 dB |
+| ss_hot | 65.28 dB | 64.47 dB | 62.14 to 63.66 dB |
 | ss_cold | 69.14 dB | 67.44 dB | 65.26 to 66.65 dB |
 | ff_hot | 69.75 dB | 67.83 dB | 66.54 to 67.16 dB |
 

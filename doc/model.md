@@ -54,12 +54,12 @@ Notes on the bench:
 
 ## Results
 
-All figures below are the model on schematic block runs, from `signoff sim signoff/fourpath.toml model` at commit 7ab6ed4 (three mismatch samples, and `--samples 0` for the nominal run). The clean figure is the nominal run's parameters with `noise_nv 0`, run through `scripts/model.py`.
+All figures below are the model on schematic block runs, from `signoff sim signoff/fourpath.toml model` at commit e09b572 (three mismatch samples, and `--samples 0` for the nominal run). The clean figure is the nominal run's parameters with `noise_nv 0`, run through `scripts/model.py`.
 
 | Corner | RC | Noise (nV/rtHz, estimate) | Clean | Nominal with noise | Three samples with noise and mismatch |
 |---|---|---|---|---|---|
 | tt | 1.0 | 48.4 | 68.30 dB | 67.02 dB | 65.79 to 66.75 dB |
-| ss_hot | 1.33 | 58.5 | 65.81 dB | 63.58 dB | 62.14 to 63.66 dB |
+| ss_hot | 1.33 | 58.5 | 65.28 dB | 64.47 dB | 62.14 to 63.66 dB |
 | ss_cold | 0.73 | 40.5 | 69.14 dB | 67.44 dB | 65.26 to 66.65 dB |
 | ff_hot | 0.79 | 49.8 | 69.75 dB | 67.83 dB | 66.54 to 67.16 dB |
 | ff_cold_low_rc (crossing) | 0.74 | 40.1 | 68.20 dB | 66.90 dB | not run |
@@ -69,7 +69,7 @@ The crossings are `make model-corners` at the same commit (fast or slow transist
 
 The `sndr` row (at least 62 dB) is met at every corner and sample, by 0.14 dB at ss_hot. The stretch row (68 dB) is missed everywhere. The loop's own targets are at least 67 dB clean and at least 64 dB for every sample with noise and mismatch. ss_hot misses both, and so does the slow, cold crossing with high R and C. The other corners meet the clean target, and tt, ss_cold and ff_hot meet the 64 dB one.
 
-A single tone over 2^15 bits is itself an estimate. The same ss_hot parameters (sample 3) with six noise seeds gave 62.12 to 63.81 dB, and a change of a block value by a few parts in a thousand moves a clean run by up to 1 dB. The figures above hold for the fixed seeds of the sign-off, which CI repeats exactly.
+A single tone over 2^15 bits is itself an estimate. The same ss_hot parameters (sample 3) with six noise seeds gave 62.12 to 63.81 dB, and a change of a block value by a few parts in ten thousand moves a run by up to 1 dB: the nominal ss_hot run gave 65.81 dB clean and 63.58 dB with noise at commit 7ab6ed4, whose block values differ from these in the fourth digit. The figures above hold for the fixed seeds of the sign-off, which CI repeats exactly.
 
 Block values behind the nominal runs:
 

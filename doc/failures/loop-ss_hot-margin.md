@@ -1,6 +1,6 @@
 # Loop: margin at ss_hot on the model bench
 
-The model bench (commit 7ab6ed4, schematic block runs) gives 65.81 dB at ss_hot without noise or mismatch and 62.14 to 63.66 dB over three mismatch samples with the `.noise` estimate of 58.5 nV/rtHz, against the loop's own targets of 67 dB and 64 dB. The `sndr` row's 62 dB is met by 0.14 dB. tt, ss_cold and ff_hot meet both targets, and the slow, cold crossing with high R and C misses them as well (66.86 dB clean) (`doc/model.md`).
+The model bench (commit e09b572, schematic block runs) gives 65.28 dB at ss_hot without noise or mismatch and 62.14 to 63.66 dB over three mismatch samples with the `.noise` estimate of 58.5 nV/rtHz, against the loop's own targets of 67 dB and 64 dB. The `sndr` row's 62 dB is met by 0.14 dB. tt, ss_cold and ff_hot meet both targets, and the slow, cold crossing with high R and C misses them as well (66.86 dB clean) (`doc/model.md`).
 
 ## Cause
 
