@@ -249,8 +249,8 @@ part will cover it.
        from the phases deck, at each sample. With them and each sample's own noise seed, the
        three samples lie within 2.2 dB of the nominal run (ss_cold) and within 1.5 dB at the
        other corners. The legs and windows are not resized.
-     - row ``sndr`` with samples; ``make mismatch`` (ten draws at ss_hot and ss_cold);
-       window width stays listed in ``signoff/pending``
+     - row ``sndr`` with samples; ``make mismatch`` (``doc/model.md``); window width stays
+       listed in ``signoff/pending``
    * - R4-3
      - The model held a late path's legs off until its decision came, while the circuit's NOR
        latch feeds the previous bit for the whole window.
@@ -323,8 +323,9 @@ part will cover it.
      - The kit gives about 0.07% a path for the Rdac1 legs, and 0.03% needs six times the
        area.
      - major
-     - The model draws each path's legs from the kit at every sample. Ten draws at ss_hot and
-       ss_cold are recorded.
+     - The model draws each path's legs from the kit at every sample. Ten draws at ss_cold
+       (63.88 to 66.65 dB) and thirty at ss_hot (26 scored, 60.74 to 64.43 dB, three under
+       62 dB) are recorded. The tolerances are not set from them yet.
      - ``make mismatch`` (``doc/model.md``)
    * - R4-14
      - The noise term of 40 nV/rtHz was below the resistors' own floor.

@@ -105,7 +105,14 @@ None of the coefficient changes lifts ss_hot, so the present sizes sit at the be
 
 ## Runs beyond the sign-off
 
-`make model-corners` runs the bench at the two cold crossings of `crossings/crossings.toml` (fast transistors with low R and C, slow transistors with high R and C, both at -40 C and 1.62 V), and `make mismatch` runs ten mismatch draws at ss_hot and ss_cold. Their figures are in the tables below.
+`make model-corners` runs the bench at the two cold crossings of `crossings/crossings.toml` (fast transistors with low R and C, slow transistors with high R and C, both at -40 C and 1.62 V), and `make mismatch` runs mismatch draws at ss_hot and ss_cold. The crossings are in the results table above. The draws were run at commit e09b572 (model on schematic block runs, each draw with its own noise seed), ten at ss_cold and thirty at ss_hot.
+
+| Corner | Draws scored | SNDR | Mean, sigma | Under 62 dB | Under 64 dB |
+|---|---|---|---|---|---|
+| ss_cold | 10 of 10 | 63.88 to 66.65 dB | 65.29, 0.91 dB | 0 | 1 |
+| ss_hot | 26 of 30 | 60.74 to 64.43 dB | 62.95, 0.95 dB | 3 (draws 4, 7, 13) | 21 |
+
+The first three draws of each corner are the sign-off's samples and give the same figures. At ss_hot about one draw in nine falls under the row's 62 dB, so the three samples that the row holds do not show the yield there. Four ss_hot draws gave no figure: in three the loop deck's operating point put INT2's output common mode at 0.75 to 0.82 V (draws 10, 19 and 30), and in one its step run stopped at its first time point (draw 24). The bench stops on both, as it must, and the draws stay unscored. Whether fp_ota has a second operating point there or the choke hold of the deck finds a false one has not been settled.
 
 ## What the model leaves out
 

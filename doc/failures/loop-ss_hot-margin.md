@@ -2,6 +2,8 @@
 
 The model bench (commit e09b572, schematic block runs) gives 65.28 dB at ss_hot without noise or mismatch and 62.14 to 63.66 dB over three mismatch samples with the `.noise` estimate of 58.5 nV/rtHz, against the loop's own targets of 67 dB and 64 dB. The `sndr` row's 62 dB is met by 0.14 dB. tt, ss_cold and ff_hot meet both targets, and the slow, cold crossing with high R and C misses them as well (66.86 dB clean) (`doc/model.md`).
 
+Thirty mismatch draws at ss_hot (`make mismatch`) scored 26, from 60.74 to 64.43 dB with a mean of 62.95 dB, and three of them fall under 62 dB.
+
 ## Cause
 
 The kit moves R and C to 1.33 of nominal at ss_hot, and the capacitors are centred for RC 0.9 to keep the low-RC corners stable with the OTAs' lags. Every coefficient of the loop is then 0.68 of its target, the noise transfer function is weak, and the shaped noise in the band is about 3 dB above that of the other corners. The input noise is also highest there (the resistors are larger and hotter).
