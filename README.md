@@ -160,7 +160,9 @@ schematic block runs):
 
 The `sndr` row is met at every corner, by 0.14 dB at ss_hot. ss_hot misses the loop's own
 targets of 67 dB clean and 64 dB with noise and mismatch, and stands in `signoff/pending`
-(`doc/failures/loop-ss_hot-margin.md`). One run of the bench takes about 90 s of CPU.
+(`doc/failures/loop-ss_hot-margin.md`). `make mismatch` scored 26 of 30 draws at ss_hot from
+60.74 to 64.43 dB, three of them under 62 dB, and 10 of 10 at ss_cold from 63.88 to 66.65 dB.
+One run of the bench takes about 90 s of CPU.
 
 ### Comparator offsets
 
