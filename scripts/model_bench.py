@@ -21,7 +21,6 @@ import model
 import sndr
 
 ROOT = Path(__file__).resolve().parents[1]
-PERIOD = 7.8125e-9
 PATHS = 4
 LEVELS = ("fp_int1.spice", "fp_int2.spice", "fp_core.spice")
 DECKS = ("model_loop.sp", "model_phases.sp", "model_comparator.sp")
