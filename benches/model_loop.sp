@@ -2,6 +2,7 @@ model loop blocks: integrator steps, OTA gains, leg values and front-end noise
 .include header.spice
 .include cells.spice
 .include levels.spice
+.include loop_options.spice
 
 * SUPPLY, ENABLE AND REFERENCES
 Vdd VDD 0 {vdd}

@@ -24,6 +24,11 @@ ROOT = Path(__file__).resolve().parents[1]
 PATHS = 4
 LEVELS = ("fp_int1.spice", "fp_int2.spice", "fp_core.spice")
 DECKS = ("model_loop.sp", "model_phases.sp", "model_comparator.sp")
+
+# At some mismatch samples the loop deck's step run cannot leave its first time point, and
+# which option cures it differs from sample to sample. The deck is run again with each in
+# turn, and the bench prints which one it took.
+LOOP_OPTIONS = ("", ".options method=gear", ".options rshunt=1e12", ".options gmin=1e-10")
 FIGURE = re.compile(r"^\s*(?:[A-Za-z0-9_]+\.)?([A-Za-z][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$", re.M)
 SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)", re.I | re.M)
 
@@ -309,9 +314,14 @@ def main(argv=None):
                 raise BenchError(f"no {name} in {folder}")
         write_levels(ROOT, folder)
         figures = {}
-        for deck in DECKS:
+        for retry, options in enumerate(LOOP_OPTIONS):
+            (folder / "loop_options.spice").write_text(options + "\n")
+            (folder / "steps.txt").unlink(missing_ok=True)
+            loop = run_deck(ROOT / "benches" / DECKS[0], folder)
+            if "decided" in loop:
+                break
+        for deck in DECKS[1:]:
             figures[deck] = run_deck(ROOT / "benches" / deck, folder)
-        loop = figures["model_loop.sp"]
         check_loop(loop)
 
         # INTEGRATOR FITS
@@ -345,6 +355,7 @@ def main(argv=None):
     print(f"tone_hz = {tone:.1f}")
     print(f"signal_dbfs = {signal:.2f}")
     print(f"late_decisions = {late}")
+    print(f"loop_retries = {retry}")
     print(f"density_p050 = {densities[0]:.5f}")
     print(f"density_m050 = {densities[1]:.5f}")
     print(f"sndr_db = {found:.2f}")
