@@ -50,6 +50,7 @@ Notes on the bench:
 - The noise is an estimate from `.noise` with the windows standing still, since ngspice has no periodic noise analysis. The step copies are set to zero for the noise run, or they would copy their replica leg's noise into the virtual grounds. The band starts at 1 kHz, below the first scored bin (7.8 kHz), so the flicker term is taken a little high.
 - The comparator deck runs four schematic slices, because the drawn core's comparators share their inputs and would have to be clocked in turn, which took minutes. The schematic slices decide about 0.55 ns sooner than the extracted core (1.16 against 1.71 ns at 1 mV, tt). The model only uses the delay where it passes the 3.9 ns lead, which no corner comes near (late_decisions is 0 everywhere).
 - The loop deck's operating point depends on the simulator's compatibility mode. Without `ngbehavior=hsa`, which signoff sets for every run, INT2's output common mode settles at 0.528 V at ss_cold instead of 0.597 V. The bench stops when a common mode is more than 50 mV from 0.6 V, when the bias has not started or when comparator 0 holds no decision.
+- At some mismatch samples the loop deck's step run stops at its first time point, and which simulator option cures it differs from sample to sample. The bench then runs the deck again with `method=gear`, `rshunt=1e12` and `gmin=1e-10` in turn, and prints the attempt it took as `loop_retries`. The sign-off's own samples need none. Two of the three ss_hot samples of the planted Rz fault need one and two.
 - One run takes about 90 s of CPU: 8 s for the loop deck, 32 to 43 s for the phases deck, 32 to 41 s for the comparator deck and 15 s for the model.
 
 ## Results
@@ -112,7 +113,7 @@ None of the coefficient changes lifts ss_hot, so the present sizes sit at the be
 | ss_cold | 10 of 10 | 63.88 to 66.65 dB | 65.29, 0.91 dB | 0 | 1 |
 | ss_hot | 26 of 30 | 60.74 to 64.43 dB | 62.95, 0.95 dB | 3 (draws 4, 7, 13) | 21 |
 
-The first three draws of each corner are the sign-off's samples and give the same figures. At ss_hot about one draw in nine falls under the row's 62 dB, so the three samples that the row holds do not show the yield there. Four ss_hot draws gave no figure: in three the loop deck's operating point put INT2's output common mode at 0.75 to 0.82 V (draws 10, 19 and 30), and in one its step run stopped at its first time point (draw 24). The bench stops on both, as it must, and the draws stay unscored. Whether fp_ota has a second operating point there or the choke hold of the deck finds a false one has not been settled.
+The first three draws of each corner are the sign-off's samples and give the same figures. At ss_hot about one draw in nine falls under the row's 62 dB, so the three samples that the row holds do not show the yield there. Four ss_hot draws gave no figure: in three the loop deck's operating point put INT2's output common mode at 0.75 to 0.82 V (draws 10, 19 and 30), and in one its step run stopped at its first time point (draw 24), before the bench ran the deck again with other options. The bench stops on both, as it must, and the draws stay unscored. Whether fp_ota has a second operating point there or the choke hold of the deck finds a false one has not been settled.
 
 ## What the model leaves out
 
