@@ -302,8 +302,10 @@ part will cover it.
      - blocker
      - The whole-circuit benches simulate the drawn core with its parallel fingers merged
        (``scripts/merge_fingers.py``, built by ``make build``), 30 to 37% less CPU a run
-       with the same counts. The model bench takes about 90 s a run.
-     - ``doc/cost.md``; the clean-clone run's core-minutes in the README
+       with the same counts. The model bench takes about 90 s a run. The clean-clone run of
+       commit e8c29ad took 200.5 core-minutes, 0.5 over, and stays listed.
+     - ``doc/cost.md``; the clean-clone run's core-minutes in the README;
+       ``signoff-budget`` in ``signoff/pending``
    * - R4-11
      - A comparator lead shorter than T/2 spreads over the corners and lets a late decision
        flip Q in mid-window.

@@ -33,13 +33,13 @@ samples where the row has them.
 
 | Row | Limit | Worst | Corners | Run |
 |---|---|---|---|---|
-| Ones in 128 bits after 1.5 us, +0.5 of full scale | 91 to 101 | 94 (94 to 96) | tt, ss_hot, ss_cold, ff_hot | clean-clone `.ci/run`, commit 730d0a4, extracted core |
-| Same, after 500 ns (stretch) | 91 to 101 | 95 (95 to 96) | every corner | clean-clone `.ci/run`, commit 730d0a4, extracted core |
-| Active power, 1.8 V, 27 C | at most 8 mW | 4.19 mW | tt | clean-clone `.ci/run`, commit 730d0a4, extracted core |
-| Power-down current, clock running, 1.0 to 1.5 us | at most 10 uA | 0.792 uA | ff_hot | clean-clone `.ci/run`, commit 730d0a4, extracted core |
-| Ones-density error at -0.5, 0, +0.5, 192 bits | at most 3% of span | 1.56% | every corner, 2 samples | clean-clone `.ci/run`, commit 730d0a4, extracted core |
-| Comparator clock to output, 1 mV, four slices | at most 2.5 ns | 2.432 ns, extracted | ss_hot | `signoff run signoff/core.toml` on the wide-finger drawing (the same deck as `comparator`), commit 56a8ed6 |
-| Test-mode count, d_cosim logic | 60 to 68 | 66 (64 to 66) | every corner, 2 samples | clean-clone `.ci/run`, commit 730d0a4, extracted core |
+| Ones in 128 bits after 1.5 us, +0.5 of full scale | 91 to 101 | 95 (95 to 96) | tt, ss_hot, ss_cold, ff_hot | clean-clone `.ci/run`, commit e8c29ad, extracted core with fingers merged |
+| Same, after 500 ns (stretch) | 91 to 101 | 95 (95 to 96) | every corner | clean-clone `.ci/run`, commit e8c29ad, extracted core with fingers merged |
+| Active power, 1.8 V, 27 C | at most 8 mW | 4.19 mW | tt | clean-clone `.ci/run`, commit e8c29ad, extracted core with fingers merged |
+| Power-down current, clock running, 1.0 to 1.5 us | at most 10 uA | 0.792 uA | ff_hot | clean-clone `.ci/run`, commit e8c29ad, extracted core with fingers merged |
+| Ones-density error at -0.5, 0, +0.5, 192 bits | at most 3% of span | 1.04% | every corner, 2 samples | clean-clone `.ci/run`, commit e8c29ad, extracted core with fingers merged |
+| Comparator clock to output, 1 mV, four slices | at most 2.5 ns | 2.432 ns | ss_hot | clean-clone `.ci/run`, commit e8c29ad, extracted core with fingers merged |
+| Test-mode count, d_cosim logic | 60 to 68 | 66 (64 to 66) | every corner, 2 samples | clean-clone `.ci/run`, commit e8c29ad, extracted core with fingers merged |
 | Window overlap at the switch gates | at most 0 ps | 0 ps | every corner | `signoff sim`, commit 56a8ed6 |
 | Longest window gap | at most 10% of a window | 3.53% at ss_hot | every corner | `signoff sim`, commit 56a8ed6 |
 | INT1 differential phase margin | at least 60 deg | 77.3 deg at ss_cold | every corner | `signoff sim`, commit b6e632a |
@@ -51,7 +51,7 @@ samples where the row has them.
 | Comparator clock lead, distance from T/2 (project row) | at most 200 ps | 39.4 ps at ff_hot | every corner | `signoff sim`, commit 56a8ed6 |
 | Window overlap from power-up, two latches set (project row) | at most 0 ps | 0 ps | every corner | `signoff sim`, commit 56a8ed6 |
 | core_delay, four comparators of the drawn core, 1 mV | at most 2.5 ns | 2.432 ns, extracted | ss_hot | `signoff run signoff/core.toml`, commit 56a8ed6 |
-| SNDR, -6 dBFS, 100 kHz, 1 MHz band | at least 62 dB | 62.14 dB at ss_hot | every corner, 3 samples | `signoff sim ... model`, commit e09b572, model on schematic block runs |
+| SNDR, -6 dBFS, 100 kHz, 1 MHz band | at least 62 dB | 62.14 dB at ss_hot | every corner, 3 samples | clean-clone `.ci/run`, commit e8c29ad, model on schematic block runs |
 | Same (stretch) | at least 68 dB | 62.14 dB, missed | every corner, 3 samples | same run |
 | Model against transistors, ones density | at most 2.5% | not built | tt | model |
 | Test-logic bench, failed checks | at most 0 | 0 | tt | `signoff sim ... logic`, commit 28adbbb |
@@ -191,7 +191,7 @@ extraction with its parallel fingers merged (`scripts/merge_fingers.py`). Two de
 took 268 s and 215 s of CPU against 382 s and 341 s with Magic's netlist, with 142 ones in all
 four, and a pair at ss_cold and -0.5 of full scale took 204 s against 292 s (49 and 50 ones). The
 comparator delay at ss_hot stays 2.432 ns, and the wake, testmode and powerdown benches gave the
-same figures within one bit for about a third less CPU. The sign-off totals below predate the merge. The clean-clone `.ci/run` of commit 730d0a4 (extracted core, new tolerances) took 29,201 s of
+same figures within one bit for about a third less CPU. The clean-clone `.ci/run` of commit 730d0a4 (extracted core, new tolerances) took 29,201 s of
 CPU, 487 core-minutes, on the earlier 8-core machine with three to four other ngspice runs beside
 it. The clean-clone `.ci/run` of commit 96dadfc on the present 8-core machine, held to seven cores
 with one other ngspice run on the eighth, took 12,822 s of CPU (214 core-minutes) and 34 minutes of
@@ -205,6 +205,13 @@ work, so core-minutes are only comparable on one machine. The clean-clone `.ci/r
 core-minutes) and 52 minutes of wall time, held to five cores while three `make sine` runs used
 the other three. It ended as before, with the logic and flow rows met and only the model and
 agreement rows open. The CPU of the same runs moves by a sixth or more with the load beside them.
+
+The clean-clone `.ci/run` of commit e8c29ad, with the merged core, the model bench and its Rz
+fault, ran alone on the present 8-core machine and took 12,031 s of CPU (200.5 core-minutes) and
+35 minutes of wall time. It ended in SIGNOFF PASS for signoff/core.toml and SIGNOFF OPEN for
+signoff/fourpath.toml, where every row but `model_agreement` (not built) was met and all three
+planted faults were caught. The 200.5 core-minutes are 0.5 above the 200 that a 2-core machine
+allows, and stand in `signoff/pending`. A run of commit 984995e beside two sine runs took 208.8.
 
 ## Design notes
 

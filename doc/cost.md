@@ -116,7 +116,7 @@ The runs of each pair started together, except the two wake runs, which ran besi
 
 Merging in the netlist leaves the drawing as it is. Wider drawn fingers would save as much, but they would add drain junction to the comparator's regeneration nodes, where `core_delay` has 3% of margin, and to the switch slices' legs and virtual grounds.
 
-Not run with the merged core: wake and testmode away from tt, density at ss_hot, ff_hot and the other levels, every mismatch sample, and a whole sign-off, so its new total is not known.
+The clean-clone `.ci/run` of commit e8c29ad ran every whole-circuit bench at every corner, level and sample with the merged core and met every row with the figures of the README. With the model bench (about 90 s a run, 24 runs with its planted fault) the whole run took 12,031 s of CPU, 200.5 core-minutes, alone on the 8-core machine.
 
 ## Fidelity
 
