@@ -2,6 +2,7 @@ model loop blocks: integrator steps, OTA gains, leg values and front-end noise
 .include header.spice
 .include cells.spice
 .include levels.spice
+* options of the bench's retries, written by scripts/model_bench.py
 .include loop_options.spice
 
 * SUPPLY, ENABLE AND REFERENCES

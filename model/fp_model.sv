@@ -21,8 +21,8 @@ module fp_model;
   real rdac2_kohm = 76.5;
 
   // OTAS
-  // Each integrator's closed-loop lag is fitted to its step response with its real loads. For
-  // INT2 it also holds the delay that Cz adds to the Rz term.
+  // Each integrator's closed-loop lag, and the lag of INT2's Rz term, are fitted to step
+  // responses with the real loads.
   real gain1_db = 52.0;
   real tau1_ns  = 2.5;
   real gain2_db = 52.0;

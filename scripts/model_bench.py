@@ -23,7 +23,6 @@ import sndr
 ROOT = Path(__file__).resolve().parents[1]
 PATHS = 4
 LEVELS = ("fp_int1.spice", "fp_int2.spice", "fp_core.spice")
-DECKS = ("model_loop.sp", "model_phases.sp", "model_comparator.sp")
 
 # At some mismatch samples the loop deck's step run cannot leave its first time point, and
 # which option cures it differs from sample to sample. The deck is run again with each in
@@ -313,15 +312,14 @@ def main(argv=None):
             if not (folder / name).is_file():
                 raise BenchError(f"no {name} in {folder}")
         write_levels(ROOT, folder)
-        figures = {}
         for retry, options in enumerate(LOOP_OPTIONS):
             (folder / "loop_options.spice").write_text(options + "\n")
             (folder / "steps.txt").unlink(missing_ok=True)
-            loop = run_deck(ROOT / "benches" / DECKS[0], folder)
+            loop = run_deck(ROOT / "benches" / "model_loop.sp", folder)
             if "decided" in loop:
                 break
-        for deck in DECKS[1:]:
-            figures[deck] = run_deck(ROOT / "benches" / deck, folder)
+        phases = run_deck(ROOT / "benches" / "model_phases.sp", folder)
+        comparator = run_deck(ROOT / "benches" / "model_comparator.sp", folder)
         check_loop(loop)
 
         # INTEGRATOR FITS
@@ -333,7 +331,7 @@ def main(argv=None):
         int2 = fit_step(time2, response2, current2, series_lag=True)
         int1 = fit_step(time1, response1, current1)
 
-        params = parameters(loop, figures["model_phases.sp"], figures["model_comparator.sp"], int1, int2)
+        params = parameters(loop, phases, comparator, int1, int2)
         write_params(params, folder / "params.txt")
 
         # MODEL
