@@ -97,9 +97,12 @@ set num_threads=1
 save v(vdd) v(on0) v(on1) v(on2) v(on3) v(ck0) v(ck1) v(ck2) v(ck3)
 
 * RUN
-* The tolerances of the phases bench, which keep the window edges within a
-* fraction of a ps from one round to the next.
-option trtol=1 reltol=1e-4
+* trtol of the phases bench keeps the window edges within a fraction of a ps
+* from one round to the next. reltol is three times looser than that bench's
+* 1e-4: on the tt and ss_hot samples of commit e8c29ad each path's width about
+* the four-path mean moved by at most 0.09 ps and 0.12 ps, the gap by 0.2 ps
+* and the leads by 0.5 ps, for about 40% less CPU (doc/cost.md).
+option trtol=1 reltol=3e-4
 tran 50p 52.4n
 
 * Measurements go to /dev/null, so the output holds only the figures.

@@ -162,7 +162,9 @@ The `sndr` row is met at every corner, by 0.14 dB at ss_hot. ss_hot misses the l
 targets of 67 dB clean and 64 dB with noise and mismatch, and stands in `signoff/pending`
 (`doc/failures/loop-ss_hot-margin.md`). `make mismatch` scored 26 of 30 draws at ss_hot from
 60.74 to 64.43 dB, three of them under 62 dB, and 10 of 10 at ss_cold from 63.88 to 66.65 dB.
-One run of the bench takes about 90 s of CPU.
+One run of the bench took about 90 s of CPU at commit e8c29ad; its phases deck now runs at reltol
+3e-4, which cut that deck by about 38% and moved the tt and ss_hot figures within their scatter
+(`doc/cost.md`).
 
 ### Comparator offsets
 

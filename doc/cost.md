@@ -125,3 +125,31 @@ The loose settings are not free for every figure. Their Newton and truncation er
 ## Open
 
 Only tt was run whole with the new settings, and density only at level 0.5. The other corners and levels of density_error, and the mismatch samples, are still to be run.
+
+## The model bench's phases deck
+
+The model bench runs 24 times in a sign-off (four corners, three samples, and again for the Rz fault), and its phases deck (`benches/model_phases.sp`) was the dearest of its three decks. It now runs at reltol 3e-4 with trtol 1, where it had the phases bench's 1e-4. The decks were run by hand on copies of the clean-clone run folders of commit e8c29ad (schematic blocks), six at a time beside two sine runs:
+
+| trtol, reltol | CPU at tt (s) | Widths about the mean at tt (ps) | Widths about the mean at ss_hot sample 3 (ps) |
+|---|---|---|---|
+| 1, 1e-4 (before) | 50.9 | -0.78, -1.82, 1.13, 1.45 | 2.41, 2.44, -0.02, -4.82 |
+| 1, 3e-4 (now) | 31.4 | -0.85, -1.73, 1.14, 1.45 | 2.36, 2.56, -0.09, -4.82 |
+| 2, 2e-4 | 37.3 | -0.92, -1.84, 1.16, 1.60 | not run |
+| 3, 1e-4 | 39.4 | -0.85, -1.74, 1.13, 1.47 | not run |
+| 3, 3e-4 | 26.1 | -0.85, -1.76, 1.07, 1.55 | 2.30, 2.62, -0.01, -4.91 |
+| 7, 1e-4 | 32.0 | -0.80, -1.82, 0.99, 1.62 | 2.34, 2.46, 0.10, -4.91 |
+| 7, 3e-4 | not timed with these | -0.28, -2.25, 1.07, 1.44 | 3.32, 2.16, -1.36, -4.13 |
+| 1, 1e-3 | not timed with these | -0.86, -1.78, 1.46, 1.19 | 2.43, 2.42, 0.14, -5.00 |
+
+The CPU column comes from one batch of six tt runs started together; the other rows ran in batches of their own. In a batch of twelve, 1, 1e-3 took 26 s where 1, 1e-4 took 59 s, and in a batch of six 7, 3e-4 took 19 s where 7, 1e-4 took 31 s. At 1, 3e-4 each width about the four-path mean moved by at most 0.09 ps at tt and 0.12 ps at ss_hot, the gap by 0.2 ps and the clock leads by at most 0.5 ps, for 38% less CPU. The comparator deck stays at 1e-4: at 3e-4 its offsets moved by 0.5 mV and its regeneration times by up to a third.
+
+`signoff sim signoff/fourpath.toml model --corner tt` and `--corner ss_hot` with the change (schematic blocks, with two sine runs on the machine) gave:
+
+| Corner | Sample 1 | Sample 2 | Sample 3 | CPU a run |
+|---|---|---|---|---|
+| tt, before (clean clone of e8c29ad) | 66.75 dB | 66.60 dB | 65.79 dB | |
+| tt, now | 66.70 dB | 66.42 dB | 66.61 dB | 113 s |
+| ss_hot, before (clean clone of e8c29ad) | 63.66 dB | 62.56 dB | 62.14 dB | |
+| ss_hot, now | 62.77 dB | 63.39 dB | 62.22 dB | 96 s |
+
+The figures move within the scatter of about 1 dB that a single tone shows for small changes of the block values (doc/model.md).

@@ -51,7 +51,7 @@ Notes on the bench:
 - The comparator deck runs four schematic slices, because the drawn core's comparators share their inputs and would have to be clocked in turn, which took minutes. The schematic slices decide about 0.55 ns sooner than the extracted core (1.16 against 1.71 ns at 1 mV, tt). The model only uses the delay where it passes the 3.9 ns lead, which no corner comes near (late_decisions is 0 everywhere).
 - The loop deck's operating point depends on the simulator's compatibility mode. Without `ngbehavior=hsa`, which signoff sets for every run, INT2's output common mode settles at 0.528 V at ss_cold instead of 0.597 V. The bench stops when a common mode is more than 50 mV from 0.6 V, when the bias has not started or when comparator 0 holds no decision.
 - At some mismatch samples the loop deck's step run stops at its first time point, and which simulator option cures it differs from sample to sample. The bench then runs the deck again with `method=gear`, `rshunt=1e12` and `gmin=1e-10` in turn, and prints the attempt it took as `loop_retries`. The sign-off's own samples need none. Two of the three ss_hot samples of the planted Rz fault need one and two.
-- One run takes about 90 s of CPU: 8 s for the loop deck, 32 to 43 s for the phases deck, 32 to 41 s for the comparator deck and 15 s for the model.
+- One run took about 90 s of CPU at commit e8c29ad: 8 s for the loop deck, 32 to 43 s for the phases deck, 32 to 41 s for the comparator deck and 15 s for the model. The phases deck now runs at reltol 3e-4, which cut it by about 38% (doc/cost.md).
 
 ## Results
 
