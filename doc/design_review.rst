@@ -275,8 +275,10 @@ part will cover it.
      - With EN low about 199 nA flows from the input source through Rin, the reset gates and
        the common-mode sense strings.
      - minor
-     - Not done yet.
-     - not yet run
+     - The path is kept. The powerdown bench reads both input sources and prints the
+       differential power-down input resistance: 1.51, 1.22 and 1.39 MOhm at tt, ss_cold and
+       ff_hot (extracted core), given in the README.
+     - powerdown bench (``rin_pd_mohm``), run by hand at tt, ss_cold and ff_hot
    * - R4-7
      - The stability and start-up benches held VCM with an ideal source.
      - minor

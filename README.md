@@ -81,6 +81,23 @@ The test logic is outside the transistor runs. Its power-down leakage is 0.53 uA
 sky130_fd_sc_hd ff_100C_1v95 Liberty after a plain synthesis (`make logic-leakage`, OpenSTA's
 `report_power`), so the whole part draws about 1.3 uA against 10 uA.
 
+With EN low the input pins still load the source. Its current flows through Rin, INT1's reset
+gates and fp_ota1's common-mode sense string, and on through R2, INT2's reset gates and fp_ota's
+string. The powerdown bench reads the input sources over the same 1.0 to 1.5 us as the supply, at
++0.5 of full scale (0.3 V differential, 50 ohm a pin). `signoff sim ... powerdown` at commit
+faf9c78 plus this bench change, extracted core with fingers merged:
+
+| Corner | Current out of INP | Current into INN | Power-down input resistance, differential |
+|---|---|---|---|
+| tt | 198.7 nA | 198.8 nA | 1.51 MOhm |
+| ss_cold | 245.0 nA | 245.0 nA | 1.22 MOhm |
+| ff_hot | 194.4 nA | 237.0 nA | 1.39 MOhm |
+
+At ff_hot about 43 nA of junction leakage flows out of the pins into both sources on top of the
+differential current. We keep the path: the input amplifier sees at least 1.2 MOhm, which is
+about thirty times the 40 kOhm differential (Rin, 20 kOhm a side) that it drives when the part
+is awake.
+
 The drawn core passes DRC (KLayout deck and Magic's full rules), matches LVS (372 devices, 38
 ports) and is extracted for capacitance in `signoff/core.toml`. `signoff/fourpath.toml` lists
 fp_core with its layout, so the whole-circuit benches and the comparator bench run its
