@@ -84,8 +84,8 @@ sky130_fd_sc_hd ff_100C_1v95 Liberty after a plain synthesis (`make logic-leakag
 With EN low the input pins still load the source. Its current flows through Rin, INT1's reset
 gates and fp_ota1's common-mode sense string, and on through R2, INT2's reset gates and fp_ota's
 string. The powerdown bench reads the input sources over the same 1.0 to 1.5 us as the supply, at
-+0.5 of full scale (0.3 V differential, 50 ohm a pin). `signoff sim ... powerdown` of the
-commit that added the reading, extracted core with fingers merged:
++0.5 of full scale (0.3 V differential, 50 ohm a pin). `signoff sim ... powerdown` at
+commit a80f283, extracted core with fingers merged:
 
 | Corner | Current out of INP | Current into INN | Power-down input resistance, differential |
 |---|---|---|---|
