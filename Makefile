@@ -5,7 +5,7 @@ WAKE    := build/signoff/fourpath.sim.wake/spec/wake/tt
 CORNER  ?= tt
 PYTHON_EXE ?= python3
 
-.PHONY: all deps build layout core-netlist picture test run sine model model-corners mismatch offsets crossings signoff logic logic-leakage flow clean
+.PHONY: all deps build layout core-netlist picture test run sine sine-fine model model-corners mismatch offsets crossings signoff logic logic-leakage flow clean
 
 all: build
 
@@ -45,7 +45,10 @@ run: build
 # A -6 dBFS, 187.5 kHz tone scored over 1 MHz on the 2048 bits after 1.5 us. About
 # 17.6 us of the whole circuit, so it stays outside the sign-off.
 sine: build
-	$(SIGNOFF) sim $(CONFIG) sine --corner $(CORNER)
+	$(SIGNOFF) sim $(CONFIG) sine --corner $(CORNER) --out build/signoff/fourpath.sine.$(CORNER)
+
+sine-fine: build
+	$(SIGNOFF) sim $(CONFIG) sine_fine --corner $(CORNER) --out build/signoff/fourpath.sine_fine.$(CORNER)
 
 # REAL-NUMBER MODEL
 # The loop model at its own tt values: a -6 dBFS tone near 100 kHz on 2^15 bits, and

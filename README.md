@@ -278,6 +278,7 @@ line is `SIGNOFF PASS` is signed off.
     make core-netlist   # build/merged/fp_core.spice, the extraction with parallel fingers merged (part of make build)
     make picture    # doc/fp_core-layout.png
     make sine CORNER=ss_cold    # the whole circuit on a sine, scored for SNDR (about two hours)
+    make sine-fine CORNER=ss_hot   # the same at reltol 1e-4, the second tolerance
     make model      # the real-number loop model at its tt defaults: SNDR and two densities
     make model-corners  # the model bench at the two cold crossings, with and without noise
     make mismatch   # ten model bench draws at ss_hot and ss_cold (MISMATCH_CORNERS, MISMATCH_SAMPLES)

@@ -2,6 +2,8 @@
 
 The DC rows show that the loop settles to the right ones density, but not that it follows a moving input with the noise shaping that the coefficients promise. `make sine CORNER=name` runs the whole circuit (schematic, no noise) with a -6 dBFS, 187.5 kHz sine from EN rising and scores the 2048 bits after 1.5 us with `scripts/sndr.py`. The tone makes three whole cycles in the record, so a Hann window puts it in three bins, and the band is the 16 bins up to 1 MHz. About 17.6 us of the whole circuit takes close to two hours of one core, so the runs stay outside the sign-off.
 
+`make sine-fine CORNER=name` runs the same tone at reltol 1e-4 (`benches/sine_fine.sp`), for the second tolerance of a recorded run. Both decks share `benches/sine_rig.inc` and differ only in their tolerances, and each corner's run has its own folder (`build/signoff/fourpath.sine.CORNER` and `fourpath.sine_fine.CORNER`), so several corners can run side by side from one checkout.
+
 The targets are at least 64 dB at tt and at least 62 dB at ss_hot and ss_cold. The same scoring of the plan's NTF as an ideal loop gives 67.6 dB.
 
 ## Results
