@@ -5,7 +5,7 @@ WAKE    := build/signoff/fourpath.sim.wake/spec/wake/tt
 CORNER  ?= tt
 PYTHON_EXE ?= python3
 
-.PHONY: all deps build layout core-netlist picture test run sine model model-corners mismatch offsets crossings signoff logic logic-leakage flow clean
+.PHONY: all deps build layout core-netlist picture test run sine charge model model-corners mismatch offsets crossings signoff logic logic-leakage flow clean
 
 all: build
 
@@ -46,6 +46,19 @@ run: build
 # 17.6 us of the whole circuit, so it stays outside the sign-off.
 sine: build
 	$(SIGNOFF) sim $(CONFIG) sine --corner $(CORNER)
+
+# FEEDBACK CHARGE
+# Each window's charge into both integrators' virtual grounds at ss_hot, on the
+# extracted core and then the schematic one, and their difference per path and
+# pair of the path's last two bits. About 3 minutes of CPU a run.
+CHARGE := build/signoff/fourpath.sim.charge/spec/charge/ss_hot
+
+charge: build
+	$(SIGNOFF) sim $(CONFIG) charge --corner ss_hot --samples 0
+	python3 scripts/charge.py $(CHARGE)/charge.txt --csv build/charge_extracted.csv > /dev/null
+	$(SIGNOFF) sim $(CONFIG) charge --corner ss_hot --samples 0 --schematic
+	python3 scripts/charge.py $(CHARGE)/charge.txt --csv build/charge_schematic.csv > /dev/null
+	python3 scripts/charge.py --compare build/charge_extracted.csv build/charge_schematic.csv | tee build/charge.txt
 
 # REAL-NUMBER MODEL
 # The loop model at its own tt values: a -6 dBFS tone near 100 kHz on 2^15 bits, and
