@@ -40,6 +40,11 @@ def charge(time, cumulative, start, stop):
 
 def slots(run, skip):
     """One row per window: its path, bits and the charge from its opening to the next."""
+    needed = ["time", "v(VDD)", "i(Vq1p)", "i(Vq1n)", "i(Vq2p)", "i(Vq2n)"]
+    needed += [f"v({kind}{path})" for kind in "WQ" for path in range(4)]
+    missing = [name for name in needed if name not in run]
+    if missing:
+        raise ChargeError(f"no {', '.join(missing)} in the run")
     time = run["time"]
     half = np.mean(run["v(VDD)"]) / 2
     opening = []
