@@ -5,7 +5,7 @@ WAKE    := build/signoff/fourpath.sim.wake/spec/wake/tt
 CORNER  ?= tt
 PYTHON_EXE ?= python3
 
-.PHONY: all deps build layout core-netlist picture test run sine model model-corners mismatch offsets crossings signoff logic logic-leakage flow clean
+.PHONY: all deps build layout core-netlist picture test run sine distortion model model-corners mismatch offsets crossings signoff logic logic-leakage flow clean
 
 all: build
 
@@ -46,6 +46,18 @@ run: build
 # 17.6 us of the whole circuit, so it stays outside the sign-off.
 sine: build
 	$(SIGNOFF) sim $(CONFIG) sine --corner $(CORNER)
+
+# DISTORTION SOURCES
+# The block bench of INT1, INT2, Rin and the legs at the two slow corners, schematic,
+# about 2 minutes of one core each. Each run empties its folder, so the post's figures
+# are copied to build/.
+DISTORTION := build/signoff/fourpath.sim.distortion/spec/distortion
+
+distortion: build
+	@status=0; for corner in ss_cold ss_hot; do \
+	  $(SIGNOFF) sim $(CONFIG) distortion --corner $$corner --samples 0 || status=1; \
+	  cp $(DISTORTION)/$$corner/post.log build/distortion_$$corner.log || status=1; \
+	done; exit $$status
 
 # REAL-NUMBER MODEL
 # The loop model at its own tt values: a -6 dBFS tone near 100 kHz on 2^15 bits, and
