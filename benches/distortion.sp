@@ -187,7 +187,7 @@ wrdata ota2.txt vout verr
 * RIN WITH ITS GATES
 * Rin's current is the chokes' at DC, since the legs are parked. The pin current also
 * holds what the test gates pass from the pins to VCM.
-dc Vin -0.6 0.6 0.15
+dc Vin -0.6 0.6 0.2
 let vres = v(INP) - v(G1P) - v(INN) + v(G1N)
 let ires = i(Lh1n) - i(Lh1p)
 let ipin = i(Vmp) - i(Vmn)

@@ -163,18 +163,34 @@ def main(argv=None):
 
         # RIN WITH ITS GATES
         _, columns = read_columns(folder / "rin.txt")
-        voltage, current = columns[:, 0], columns[:, 1]
-        fit = np.polyfit(voltage, current, 5)
-        out("rin_kohm", 1e-3 / fit[-2])
-        out("rin_k3_ppm_per_v2", 1e6 * fit[-4] / fit[-2])
-        full = np.polyval(fit[-2:], REFERENCE)
-        line = np.polyfit(voltage, current, 1)
-        out("rin_linearity_ppm_fs", 1e6 * np.max(np.abs(current - np.polyval(line, voltage))) / abs(full))
-        third, fifth = odd_harmonics(fit[-2], fit[-4], fit[0], signal)
-        results["rin"] = (dbc(third / (fit[-2] * signal)), dbc(fifth / (fit[-2] * signal)))
-        leakage = columns[:, 2] - current
-        out("pin_leakage_max_na", 1e9 * float(np.max(np.abs(leakage))))
-        out("pin_leakage_ppm_fs", 1e6 * float(np.max(np.abs(leakage))) / abs(full))
+        vres, current = columns[:, 0], columns[:, 1]
+        voltage = read_columns(folder / "rin.txt")[0]
+        # A DC point that ngspice settles off the solution breaks the sweep's odd symmetry.
+        # The pair of levels with the largest break is then left out and named.
+        positive = voltage > 1e-6
+        pairs = [(index, int(np.argmin(np.abs(voltage + voltage[index])))) for index in np.flatnonzero(positive)]
+        breaks = [abs(current[up] + current[down]) / abs(current[up]) for up, down in pairs]
+        out("rin_asymmetry_ppm", 1e6 * max(breaks))
+        if max(breaks) > 1e-4:
+            worst_pair = int(np.argmax(breaks))
+            out("rin_level_left_out_v", float(voltage[pairs[worst_pair][0]]))
+            pairs.pop(worst_pair)
+        level = np.array([vres[up] - vres[down] for up, down in pairs]) / 2
+        odd = np.array([current[up] - current[down] for up, down in pairs]) / 2
+        order = min(len(pairs), 3)
+        basis = np.vstack([level ** (2 * power + 1) for power in range(order)]).T
+        fit = np.linalg.lstsq(basis, odd, rcond=None)[0]
+        fit = np.concatenate([fit, np.zeros(3 - order)])
+        out("rin_kohm", 1e-3 / fit[0])
+        out("rin_k3_ppm_per_v2", 1e6 * fit[1] / fit[0])
+        full = fit[0] * REFERENCE
+        out("rin_linearity_ppm_fs", 1e6 * float(np.max(np.abs(odd - fit[0] * level))) / abs(full))
+        third, fifth = odd_harmonics(fit[0], fit[1], fit[2], signal)
+        results["rin"] = (dbc(third / (fit[0] * signal)), dbc(fifth / (fit[0] * signal)))
+        kept = [index for pair in pairs for index in pair]
+        leakage = np.abs(columns[kept, 2] - current[kept])
+        out("pin_leakage_max_na", 1e9 * float(np.max(leakage)))
+        out("pin_leakage_ppm_fs", 1e6 * float(np.max(leakage)) / abs(full))
 
         # LEGS OF PATH 0
         _, columns = read_columns(folder / "legs.txt")
