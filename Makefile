@@ -49,7 +49,7 @@ sine: build
 
 # DISTORTION SOURCES
 # The block bench of INT1, INT2, Rin and the legs at the two slow corners, schematic,
-# about 2 minutes of one core each. Each run empties its folder, so the post's figures
+# about 90 s of one core each. Each run empties its folder, so the post's figures
 # are copied to build/.
 DISTORTION := build/signoff/fourpath.sim.distortion/spec/distortion
 
