@@ -30,7 +30,11 @@ class BenchError(Exception):
 
 def read_log(path):
     values = {}
-    for line in Path(path).read_text().splitlines():
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise BenchError(f"cannot read {path}: {error.strerror}") from None
+    for line in text.splitlines():
         match = LINE.match(line)
         if match:
             try:
@@ -52,6 +56,10 @@ def read_columns(path):
         table = np.loadtxt(path, ndmin=2)
     except OSError as error:
         raise BenchError(f"cannot read {path}: {error.strerror}") from None
+    except ValueError as error:
+        raise BenchError(f"cannot read {path}: {error}") from None
+    if table.shape[0] < 2 or table.shape[1] < 2:
+        raise BenchError(f"{path} holds no sweep")
     return table[:, 0], table[:, 1::2]
 
 
@@ -63,6 +71,11 @@ def harmonic(samples, times, frequency):
 def odd_harmonics(e1, e3, e5, amplitude):
     """Third and fifth harmonic amplitudes of e1 x + e3 x^3 + e5 x^5 for x = amplitude sin."""
     return (e3 * amplitude ** 3 / 4 + 5 * e5 * amplitude ** 5 / 16, e5 * amplitude ** 5 / 16)
+
+
+def dominant(results):
+    """The source with the largest third harmonic."""
+    return max(results, key=lambda name: results[name][0])
 
 
 def dbc(ratio):
@@ -235,9 +248,9 @@ def main(argv=None):
         for name, (third, fifth) in results.items():
             out(f"hd3_{name}_dbc", third)
             out(f"hd5_{name}_dbc", fifth)
-        dominant = max(results, key=lambda name: results[name][0])
-        out("dominant", dominant)
-        out("hd3_dominant_dbc", results[dominant][0])
+        largest = dominant(results)
+        out("dominant", largest)
+        out("hd3_dominant_dbc", results[largest][0])
     except BenchError as error:
         print(f"distortion: {error}", file=sys.stderr)
         return 1
