@@ -5,7 +5,7 @@ WAKE    := build/signoff/fourpath.sim.wake/spec/wake/tt
 CORNER  ?= tt
 PYTHON_EXE ?= python3
 
-.PHONY: all deps build layout core-netlist picture test run sine sine-fine charge distortion model model-corners mismatch offsets crossings signoff logic logic-leakage flow clean
+.PHONY: all deps build layout core-netlist picture test run sine sine-fine charge distortion model model-sine model-corners mismatch offsets crossings signoff logic logic-leakage flow clean
 
 all: build
 
@@ -91,6 +91,23 @@ MODEL_CORNERS    := ff_cold_low_rc ss_cold_high_rc
 MISMATCH_CORNERS ?= ss_cold ss_hot
 MISMATCH_SAMPLES ?= 10
 CROSSING_MODEL   := build/signoff/crossings.sim.model/spec/model
+
+# MODEL ON THE SINE RECORD
+# The model at each corner's nominal block values, without noise, on the tone and record of
+# make sine (187.5 kHz, 2048 bits after 1.5 us), to set beside the transistor figures.
+SINE_CORNERS ?= tt ss_hot ss_cold ff_hot
+NOMINAL_MODEL := build/signoff/model_nominal/spec/model
+
+model-sine: build
+	@status=0; \
+	$(SIGNOFF) sim $(CONFIG) model --corner $$(echo $(SINE_CORNERS) | tr ' ' ,) --samples 0 -j $(JOBS) \
+	  --out build/signoff/model_nominal || status=1; \
+	for corner in $(SINE_CORNERS); do \
+	  sed 's/^noise_nv .*/noise_nv 0/' $(NOMINAL_MODEL)/$$corner/params.txt > build/model_sine_$$corner.params || status=1; \
+	  python3 scripts/model.py --build build/model_sine --params build/model_sine_$$corner.params --sndr \
+	    --bits 2048 --near 187.5e3 > build/model_sine_$$corner.log || status=1; \
+	  echo "$$corner: model $$(grep '^sndr_db' build/model_sine_$$corner.log)"; \
+	done; exit $$status
 
 model-corners: build
 	@status=0; for corner in $(MODEL_CORNERS); do \

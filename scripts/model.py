@@ -102,6 +102,8 @@ def main(argv=None):
             print(f"tone_hz = {tone:.1f}")
             print(f"signal_dbfs = {signal:.2f}")
             print(f"sndr_db = {found:.2f}")
+            print(f"hd3_dbc = {sndr.harmonic_dbc(2 * bits - 1, RATE, tone, 3):.1f}")
+            print(f"hd5_dbc = {sndr.harmonic_dbc(2 * bits - 1, RATE, tone, 5):.1f}")
         for level in arguments.level:
             bits = run(image, out, arguments.dc_bits, arguments.params, level=level, seed=arguments.seed)
             print(f"level = {level:+.4f}")

@@ -54,6 +54,22 @@ def score(samples, rate, tone, band):
     return 10 * math.log10(signal / noise), 10 * math.log10(signal / 0.5), tone_bin
 
 
+def harmonic_dbc(samples, rate, tone, order):
+    """Power of the tone's harmonic of this order against the tone, each over its three Hann bins."""
+    count = len(samples)
+    tone_bin = int(round(tone * count / rate))
+    if tone_bin < 3 or abs(tone * count / rate - tone_bin) > 1e-6:
+        raise SpectrumError(f"the tone makes {tone * count / rate:g} cycles in {count} samples; a whole number of at least 3 is needed")
+    power = power_spectrum(samples)
+    if order * tone_bin + 1 >= len(power):
+        raise SpectrumError(f"harmonic {order} lies above half the rate")
+    signal = power[tone_bin - 1:tone_bin + 2].sum()
+    harmonic = power[order * tone_bin - 1:order * tone_bin + 2].sum()
+    if signal <= 0:
+        raise SpectrumError("no signal")
+    return 10 * math.log10(max(harmonic, 1e-300) / signal)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("table", help="ngspice wrdata table with clk, en and dout")
@@ -71,12 +87,16 @@ def main(argv=None):
         start = bitstream.start_time(table, arguments.vdd, arguments.after * 1e-9)
         bits = bitstream.bits_from(table, arguments.vdd, start, arguments.bits)
         sndr, signal, tone_bin = score(2.0 * bits - 1.0, arguments.rate, arguments.tone, arguments.band)
+        third = harmonic_dbc(2.0 * bits - 1.0, arguments.rate, arguments.tone, 3)
+        fifth = harmonic_dbc(2.0 * bits - 1.0, arguments.rate, arguments.tone, 5)
     except (bitstream.BitstreamError, SpectrumError) as error:
         print(f"sndr: error: {error}", file=sys.stderr)
         return 1
     print(f"tone_bin = {tone_bin}")
     print(f"signal_dbfs = {signal:.2f}")
     print(f"sndr_db = {sndr:.2f}")
+    print(f"hd3_dbc = {third:.1f}")
+    print(f"hd5_dbc = {fifth:.1f}")
     return 0
 
 

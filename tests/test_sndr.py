@@ -100,3 +100,38 @@ def test_bad_table_fails(case, says):
     assert done.returncode == 1
     assert says in done.stderr
     assert done.stdout == ""
+
+
+def third_and_fifth(third, fifth, count=2048):
+    index = np.arange(count)
+    phase = 2 * np.pi * TONE * index / RATE
+    return 0.5 * np.sin(phase) + third * np.sin(3 * phase + 0.2) + fifth * np.sin(5 * phase + 0.7)
+
+
+def test_harmonics_read_in_dbc():
+    samples = third_and_fifth(0.5e-3, 0.25e-3)
+    assert sndr.harmonic_dbc(samples, RATE, TONE, 3) == pytest.approx(-60.0, abs=0.01)
+    assert sndr.harmonic_dbc(samples, RATE, TONE, 5) == pytest.approx(-66.02, abs=0.01)
+
+
+def test_harmonics_kept_apart_in_both_orders():
+    first = third_and_fifth(1e-3, 0.25e-3)
+    second = third_and_fifth(0.25e-3, 1e-3)
+    assert sndr.harmonic_dbc(first, RATE, TONE, 3) == pytest.approx(sndr.harmonic_dbc(second, RATE, TONE, 5), abs=0.01)
+    assert sndr.harmonic_dbc(first, RATE, TONE, 3) - sndr.harmonic_dbc(first, RATE, TONE, 5) == pytest.approx(12.04, abs=0.01)
+
+
+def test_harmonic_above_half_the_rate_fails():
+    samples = third_and_fifth(0, 0, count=64)
+    with pytest.raises(sndr.SpectrumError):
+        sndr.harmonic_dbc(samples, RATE, RATE * 10 / 64, 5)
+
+
+def test_script_prints_the_harmonics():
+    # A square tone holds its third and fifth harmonics at 1/3 and 1/5 of the fundamental.
+    done = run(CASES / "square_tone.txt", "--vdd", 1.8, "--after", 0, "--bits", 256,
+               "--tone", 1.5e6, "--band", 8e6)
+    assert done.returncode == 0, done.stderr
+    found = dict(line.split(" = ") for line in done.stdout.splitlines())
+    assert float(found["hd3_dbc"]) == pytest.approx(20 * math.log10(1 / 3), abs=0.3)
+    assert float(found["hd5_dbc"]) == pytest.approx(20 * math.log10(1 / 5), abs=0.3)

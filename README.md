@@ -148,14 +148,20 @@ in the plan's budget. That was the first fp_ota, before INT2's OTA was rebuilt.
 | Fast INT2 (second attempt), C2 centred for RC 0.9, commit 00c98b7 | 67.06 dB | 59.44 dB | not run |
 | Same loop, extracted core, commit 1930bbd | 66.11 dB | 57.96 dB | 61.67 dB |
 | Same loop, schematic core, commit 1930bbd, reltol=3e-4 | not run | 62.83 dB | not run |
+| Same loop, extracted core with fingers merged, commit 8c65741, reltol=3e-4 | 69.02 dB | 59.80 dB | 62.64 dB |
 
 All are noise-free. All but the last two rows ran at ngspice's default reltol of 1e-3, and the
 last at 3e-4, which the sine deck now sets after the rig. The rig's looser tolerances, which the DC
 benches keep, add a numerical floor that took tt to 50.56 dB, and even 1e-3 read 2 dB low at ss_hot
 (`doc/failures/whole-circuit-tolerance-floor.md`). The row of commit 1930bbd with the extracted
 core and the last row run the drawn and schematic core. ss_hot meets its 62 dB with the schematic
-core at reltol=3e-4, but the extracted core has not been run there at that tolerance, so it stays in
-`signoff/pending`.
+core at reltol=3e-4 (commit 1930bbd), but the extracted core gives 59.80 dB there at commit 8c65741,
+so it stays in `signoff/pending`. At that commit ff_hot gave 67.15 dB. The ss_hot and ss_cold runs are
+limited by the third and fifth harmonics of the tone (-64.3 and -64.2 dBc at ss_hot, -64.8 and -75.6
+dBc at ss_cold). The real-number model, which has no distortion term, gives 62.79 dB at ss_hot on
+the same tone and record, with its own third and fifth harmonics at -67.2 and -68.7 dBc, so most of
+the harmonics come from the loop at high RC and not from a nonlinear block (`doc/distortion.md`).
+None of these runs has been repeated at reltol 1e-4 (`make sine-fine`) yet.
 
 ### Real-number model
 

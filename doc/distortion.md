@@ -67,9 +67,27 @@ The largest block term, -72.6 dBc at ss_cold, is 8 dB below the -64.5 dBc of the
 
 The next step is a whole-circuit sine at ss_hot with the schematic core at reltol 1e-4 and 3e-5 (or a smaller largest step) to see whether HD3 moves with the tolerance. If it does, the harmonics are numerical. If it does not, the window charge should be measured against the previous bit and against INT2's level at the sample.
 
+## The loop's own harmonics
+
+After the block runs, the whole circuit was run at reltol 3e-4 with the extracted core at all four corners (commit 8c65741, `doc/sine.md`). The harmonics stand at -64.3 and -64.2 dBc at ss_hot, -64.8 and -75.6 dBc at ss_cold, -73.4 and -76.2 dBc at tt and -81.8 and -70.4 dBc at ff_hot. We then ran the real-number model, which is linear apart from its one-bit comparators and has no distortion term, on the same tone and record with each corner's nominal block values (`make model-sine`, schematic block runs). The 2^15-bit rows are `scripts/model.py --sndr --bits 32768 --near 187.5e3` on the same parameter files, without noise (`build/model_sine_CORNER.params`) and with the bench's noise term (the bench's own params.txt, seed 1):
+
+| Corner, model run | SNDR | HD3 | HD5 |
+|---|---|---|---|
+| ss_hot, no noise, 2048 bits | 62.79 dB | -67.2 dBc | -68.7 dBc |
+| ss_hot, no noise, 2^15 bits | 62.26 dB | -68.0 dBc | -66.9 dBc |
+| ss_hot, noise from `.noise`, 2^15 bits | 62.12 dB | -67.7 dBc | -67.2 dBc |
+| ss_cold, no noise, 2048 bits | 64.87 dB | -84.1 dBc | -68.0 dBc |
+| tt, no noise, 2048 bits | 71.19 dB | -80.1 dBc | -79.3 dBc |
+| tt, noise, 2^15 bits | 68.01 dB | -83.6 dBc | -76.5 dBc |
+| ff_hot, no noise, 2048 bits | 68.10 dB | -81.2 dBc | -72.1 dBc |
+
+The 2^15-bit runs use the same 187.5 kHz tone, which falls on a whole bin there too. At ss_hot the model's harmonics stay within 1 dB between the short and the long record and with the input noise on, so they are not idle tones of a noise-free record but a property of the loop at that corner: the comparator's effective gain follows the signal where the loop has the least margin (RC 1.33, `doc/failures/loop-ss_hot-margin.md`). The transistors add 3 to 5 dB to them at ss_hot, which is of the size of the block terms above, the reltol error of R4-5 and the drawn core's charge terms (`doc/charge.md`) taken together, although we have not separated them.
+
+So the harmonics of R4-4 at ss_hot come mostly from the loop's dynamics and must be cut there, with the loop's margin at high RC, and a more linear block alone would not reach -72 dBc. At ss_cold the model's HD5 (-68.0 dBc) is close to the transistors' but its HD3 is 19 dB lower, so the transistors' -64.8 dBc HD3 there is not explained yet. The INT1 window-edge term (-72.6 dBc) is the largest block term at that corner.
+
 ## Not run
 
-- tt and ff_hot. The bench runs at any corner, but only the two slow corners were asked for.
+- tt and ff_hot. The bench runs at any corner, but the harmonics stand highest at the two slow corners.
 - Mismatch samples.
 - The extracted core. The bench includes the schematic slices, as the int2step bench does.
 - Any change to a cell. No block source is large enough to explain the harmonics, so the stability and int2step benches were not rerun.

@@ -23,7 +23,31 @@ At commit 00c98b7 the tt run meets its target. The ss_hot run misses by 2.6 dB, 
 
 The rows of commit 1930bbd are the same loop as 00c98b7 with the changes since (the ff_hot and cost work on fp_phases and fp_fbswitch, and the drawn core), run at ngspice's default tolerances, which the sine deck now sets again after the rig (`doc/failures/whole-circuit-tolerance-floor.md`). With the rig's reltol=3e-3 and trtol=14 the same runs gave 50.56 dB at tt and 44.40 dB at ss_hot, from a numerical floor. At ss_hot the extracted core gives 2.8 dB less than the schematic. Its spectrum (commit 1930bbd, extracted) holds the third and fifth harmonics of the tone at -72 dBFS each (bins 9 and 15), where tt has -90 and -81 dBFS, and its noise from 0.5 to 1 MHz lies about 10 dB above tt's. Without the two harmonics its noise alone would give about 59 dB, so the odd-order distortion at ss_hot is one part of the shortfall and weaker shaping the other; their causes have not been separated. The ss_hot rows are measurements of the second attempt's loop, not new attempts.
 
-ngspice's default reltol of 1e-3 is itself not tight enough for this figure. The same schematic run at ss_hot gave 62.83 dB at reltol=3e-4, against 60.80 dB at 1e-3, and the sine deck now runs at 3e-4. All the earlier rows of the table were run at 1e-3 and may read low by as much. The ss_cold figure with the extracted core (61.67 dB, commit e37c498, reltol=1e-3, 5,609 s of CPU) is 0.33 dB short of its target at a tolerance that reads low. Whether 3e-4 is tight enough, and the extracted core at ss_hot at 3e-4, were still running when this was written, and ss_cold has not been run at 3e-4.
+ngspice's default reltol of 1e-3 is itself not tight enough for this figure. The same schematic run at ss_hot gave 62.83 dB at reltol=3e-4, against 60.80 dB at 1e-3, and the sine deck now runs at 3e-4. All the earlier rows of the table were run at 1e-3 and may read low by as much. The ss_cold figure with the extracted core (61.67 dB, commit e37c498, reltol=1e-3, 5,609 s of CPU) is 0.33 dB short of its target at a tolerance that reads low. The extracted core at 3e-4 at every corner follows below. Whether 3e-4 is tight enough is not settled, because no run at 1e-4 has been made with this loop.
+
+## Extracted core at reltol 3e-4
+
+Each row is one `make sine CORNER=name` at commit 8c65741 (`signoff sim ... sine --corner name --samples 0`), with the extracted core with fingers merged (`build/merged/fp_core.spice`), noise-free, reltol 3e-4. The four ran side by side, beside two block benches, on the 8-core machine. The harmonics are the power of the three Hann bins about 3f0 and 5f0 against the tone's three bins (`scripts/sndr.py` on each run's bits.txt). The column without them leaves those six bins out of the noise and scales the other six counted bins to the whole band, a sum made by hand from the same spectrum.
+
+| Corner | SNDR | HD3 | HD5 | Without HD3 and HD5 | CPU |
+|---|---|---|---|---|---|
+| tt | 69.02 dB | -73.4 dBc | -76.2 dBc | 71.9 dB | 5,872 s |
+| ss_hot | 59.80 dB | -64.3 dBc | -64.2 dBc | 70.5 dB | 5,483 s |
+| ss_cold | 62.64 dB | -64.8 dBc | -75.6 dBc | 69.1 dB | 6,488 s |
+| ff_hot | 67.15 dB | -81.8 dBc | -70.4 dBc | 69.0 dB | 5,537 s |
+
+tt and ss_cold meet their targets of 64 and 62 dB, and ss_hot misses its 62 dB by 2.2 dB. At ss_hot and ss_cold the harmonics set the figure, and without them every corner would lie between 69 and 72 dB.
+
+`make model-sine` runs the real-number model on the same tone and record with the nominal block values of each corner: the model bench at `--samples 0` (schematic block runs), then `scripts/model.py` with the noise term set to zero on 2048 bits after 1.5 us, scored as the sine bench scores. The model figures below are from the commit that added the target, and the transistor figures are the table's above. The harmonics of both come from `scripts/sndr.py`, which now prints them.
+
+| Corner | Model | Transistors | Transistors less model | Model HD3 | Model HD5 |
+|---|---|---|---|---|---|
+| tt | 71.19 dB | 69.02 dB | -2.17 dB | -80.1 dBc | -79.3 dBc |
+| ss_hot | 62.79 dB | 59.80 dB | -2.99 dB | -67.2 dBc | -68.7 dBc |
+| ss_cold | 64.87 dB | 62.64 dB | -2.23 dB | -84.1 dBc | -68.0 dBc |
+| ff_hot | 68.10 dB | 67.15 dB | -0.95 dB | -81.2 dBc | -72.1 dBc |
+
+The model stands within the aim of 2 dB at ff_hot only. Note that the model has no distortion term, and still shows third and fifth harmonics at ss_hot within 3 to 5 dB of the transistors' (`doc/distortion.md`). The transistor figures are at reltol 3e-4, which read 1 to 1.5 dB low on the schematic core at ss_hot (R4-5), and none has been repeated at 1e-4 yet.
 
 ## Behavioural loop
 
