@@ -263,13 +263,16 @@ part will cover it.
      - Odd-order distortion limits the transistor sine at the slow corners, and the model has
        no term for it.
      - blocker
-     - Not done yet. The source is to be found with block runs and given to the model.
-     - not yet run; listed under ``model`` in ``signoff/pending``
+     - Block candidates measured (``make distortion``, ``doc/distortion.md``): the largest,
+       INT1's virtual-ground error on the window edges, gives -72.6 dBc at ss_cold and -89.3 dBc
+       at ss_hot. The model without a distortion term shows HD3 and HD5 at -67.2 and -68.7 dBc at
+       ss_hot on the sine record, so the loop's dynamics at high RC make most of them. Not fixed.
+     - ``make distortion``, ``make model-sine``; ``loop-harmonics`` in ``signoff/pending``
    * - R4-5
      - The sine's SNDR moves with the simulator's tolerance well past where a count does.
      - major
-     - The sine deck runs at reltol 3e-4. Runs at two tolerances and a converged estimate are
-       not done yet.
+     - The sine deck runs at reltol 3e-4, and ``make sine-fine`` runs the same tone at 1e-4.
+       The extracted core has run at 3e-4 at every corner; no run at 1e-4 has been made yet.
      - ``make sine``; ``sine-after-fix`` in ``signoff/pending``
    * - R4-6
      - With EN low about 199 nA flows from the input source through Rin, the reset gates and
@@ -341,5 +344,9 @@ part will cover it.
    * - R4-15
      - The drawn core cost 6.4 dB at ss_hot on the transistor sine.
      - blocker
-     - Not done yet.
-     - not yet run; ``sine-after-fix`` in ``signoff/pending``
+     - The charge bench (``make charge``, ``doc/charge.md``) finds the drawn core's terms linear
+       in the bits: each window gives 3.7% less of its bit to INT1 and the next window 2.5% more,
+       which the loop shapes; path-to-path terms differ by at most 0.017%. The extracted core's
+       sine at ss_hot gives 59.80 dB at 3e-4 (commit 8c65741); the schematic core has not run at
+       this commit. No mend yet.
+     - ``make charge``; ``drawn-core-ss_hot`` in ``signoff/pending``

@@ -286,6 +286,9 @@ line is `SIGNOFF PASS` is signed off.
     make sine CORNER=ss_cold    # the whole circuit on a sine, scored for SNDR (about two hours)
     make sine-fine CORNER=ss_hot   # the same at reltol 1e-4, the second tolerance
     make model      # the real-number loop model at its tt defaults: SNDR and two densities
+    make model-sine # the model at each corner's nominal block values on the sine bench's tone and record
+    make charge     # each window's feedback charge at ss_hot, extracted against schematic core
+    make distortion # the block candidates of the loop's harmonics at ss_cold and ss_hot
     make model-corners  # the model bench at the two cold crossings, with and without noise
     make mismatch   # ten model bench draws at ss_hot and ss_cold (MISMATCH_CORNERS, MISMATCH_SAMPLES)
     make offsets    # each comparator slice's offset, ten mismatch samples at tt (extracted core)
