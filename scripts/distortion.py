@@ -14,8 +14,9 @@ from pathlib import Path
 
 import numpy as np
 
-PERIOD = 7.8125e-9
-REFERENCE = 0.6                     # full scale, V differential
+import loopcalc
+
+REFERENCE = loopcalc.REFERENCE      # full scale, V differential
 AMPLITUDE = 0.5                     # -6 dBFS, share of full scale
 TONE = 187.5e3
 GAP = 250e-12
@@ -82,33 +83,11 @@ def dbc(ratio):
     return 20 * math.log10(max(abs(ratio), 1e-12))
 
 
-def loop_waveforms(resistance, capacitance, periods=8192, skip=192, steps=24, tau1=1.5e-9, tau2=0.6e-9):
+def loop_waveforms(resistance, capacitance):
     """INT1 and INT2 outputs, the leg-on flag and the times of a behavioural loop at -6 dBFS."""
-    rin, r2, rz, rdac2 = (LOOP[name] * resistance for name in ("rin", "r2", "rz", "rdac2"))
-    c1, c2 = LOOP["c1"] * capacitance, LOOP["c2"] * capacitance
-    step = PERIOD / steps
-    sample_step = steps // 2
-    close_step = int(round((PERIOD - GAP) / step))
-    state1 = output1 = charge2 = output2 = 0.0
-    held = [1.0] * 4
-    count = periods * steps
-    outputs1, outputs2, legs, times = (np.zeros(count) for _ in range(4))
-    for period in range(skip + periods):
-        fed_back = held[period % 4]
-        for index in range(steps):
-            time = (period * steps + index + 0.5) * step
-            source = AMPLITUDE * REFERENCE * math.sin(2 * math.pi * TONE * time)
-            on = index < close_step
-            state1 += (source - on * fed_back * REFERENCE) / rin / c1 * step
-            output1 += (state1 - output1) * step / tau1
-            current2 = output1 / r2 - on * fed_back * REFERENCE / rdac2
-            charge2 += current2 / c2 * step
-            output2 += (charge2 + rz * current2 - output2) * step / tau2
-            if index == sample_step:
-                held[(period + 1) % 4] = 1.0 if output2 > 0 else -1.0
-            if period >= skip:
-                slot = (period - skip) * steps + index
-                outputs1[slot], outputs2[slot], legs[slot], times[slot] = output1, output2, on, time
+    _, outputs1, outputs2, legs, times = loopcalc.run(
+        resistance, capacitance, 8192, level=AMPLITUDE, tone=TONE, gap=GAP, tau1=1.5e-9, tau2=0.6e-9,
+        values=LOOP, record=True)
     return outputs1, outputs2, legs, times
 
 

@@ -20,10 +20,10 @@ REFERENCE = 0.6
 EXACT = {"rin": 20e3, "c1": 1.74e-12, "r2": 32.7e3, "c2": 0.5e-12, "rz": 9.2e3, "rdac2": 76.5e3}  # loop targets at RC 1
 
 
-def bitstream(rc, periods, level=0.5, tone=100e3, lead=PERIOD / 2, gap=230e-12, tau1=0.0, tau2=0.0,
-              skip=192, steps=24, values=EXACT):
-    """The +1/-1 bits of the periods after skip, for a sine of level (share of full scale)."""
-    resistance, capacitance = math.sqrt(rc), math.sqrt(rc)
+def run(resistance, capacitance, periods, level=0.5, tone=100e3, lead=PERIOD / 2, gap=230e-12, tau1=0.0,
+        tau2=0.0, skip=192, steps=24, values=EXACT, record=False):
+    """Bits of the periods after skip, and with record the INT1 and INT2 outputs, the leg-on flag
+    and the time of every step after skip, with R and C scaled apart."""
     rin, r2, rz, rdac2 = (values[name] * resistance for name in ("rin", "r2", "rz", "rdac2"))
     c1, c2 = (values[name] * capacitance for name in ("c1", "c2"))
     step = PERIOD / steps
@@ -32,6 +32,8 @@ def bitstream(rc, periods, level=0.5, tone=100e3, lead=PERIOD / 2, gap=230e-12, 
     state1 = output1 = charge2 = output2 = 0.0
     held = [1.0] * 4
     bits = np.zeros(skip + periods)
+    count = periods * steps if record else 0
+    outputs1, outputs2, legs, times = (np.zeros(count) for _ in range(4))
     for period in range(skip + periods):
         fed_back = held[period % 4]
         for index in range(steps):
@@ -51,7 +53,18 @@ def bitstream(rc, periods, level=0.5, tone=100e3, lead=PERIOD / 2, gap=230e-12, 
             if index == sample_step:
                 held[(period + 1) % 4] = 1.0 if output2 > 0 else -1.0
                 bits[period] = held[(period + 1) % 4]
+
+            if record and period >= skip:
+                slot = (period - skip) * steps + index
+                outputs1[slot], outputs2[slot], legs[slot], times[slot] = output1, output2, on, time
+    if record:
+        return bits[skip:], outputs1, outputs2, legs, times
     return bits[skip:]
+
+
+def bitstream(rc, periods, **options):
+    """The +1/-1 bits of the periods after skip, for a sine of level (share of full scale)."""
+    return run(math.sqrt(rc), math.sqrt(rc), periods, **options)
 
 
 def main(argv=None):
