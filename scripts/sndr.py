@@ -34,13 +34,19 @@ def power_spectrum(samples):
     return power
 
 
-def score(samples, rate, tone, band):
-    """(SNDR in dB, signal in dBFS, tone bin) over the band, for a tone on a whole bin."""
-    count = len(samples)
+def whole_bin(count, rate, tone):
+    """The tone's bin in a record of count samples, which must hold a whole number of cycles."""
     cycles = tone * count / rate
     tone_bin = int(round(cycles))
     if tone_bin < 3 or abs(cycles - tone_bin) > 1e-6:
         raise SpectrumError(f"the tone makes {cycles:g} cycles in {count} samples; a whole number of at least 3 is needed")
+    return tone_bin
+
+
+def score(samples, rate, tone, band):
+    """(SNDR in dB, signal in dBFS, tone bin) over the band, for a tone on a whole bin."""
+    count = len(samples)
+    tone_bin = whole_bin(count, rate, tone)
     band_bin = int(math.floor(band * count / rate + 1e-9))
     if band_bin < tone_bin + 3:
         raise SpectrumError(f"the band ends at bin {band_bin}, too close to the tone at bin {tone_bin}")
@@ -56,10 +62,7 @@ def score(samples, rate, tone, band):
 
 def harmonic_dbc(samples, rate, tone, order):
     """Power of the tone's harmonic of this order against the tone, each over its three Hann bins."""
-    count = len(samples)
-    tone_bin = int(round(tone * count / rate))
-    if tone_bin < 3 or abs(tone * count / rate - tone_bin) > 1e-6:
-        raise SpectrumError(f"the tone makes {tone * count / rate:g} cycles in {count} samples; a whole number of at least 3 is needed")
+    tone_bin = whole_bin(len(samples), rate, tone)
     power = power_spectrum(samples)
     if order * tone_bin + 1 >= len(power):
         raise SpectrumError(f"harmonic {order} lies above half the rate")
