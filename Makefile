@@ -5,7 +5,7 @@ WAKE    := build/signoff/fourpath.sim.wake/spec/wake/tt
 CORNER  ?= tt
 PYTHON_EXE ?= python3
 
-.PHONY: all deps build layout core-netlist picture test run sine sine-fine charge distortion model model-sine model-corners mismatch offsets crossings signoff logic logic-leakage flow clean
+.PHONY: all deps build layout core-netlist picture test run sine sine-fine overload charge distortion model model-sine model-corners mismatch offsets crossings signoff logic logic-leakage flow clean
 
 all: build
 
@@ -46,6 +46,9 @@ run: build
 # 17.6 us of the whole circuit, so it stays outside the sign-off.
 sine: build
 	$(SIGNOFF) sim $(CONFIG) sine --corner $(CORNER) --out build/signoff/fourpath.sine.$(CORNER)
+
+overload: build
+	$(SIGNOFF) sim $(CONFIG) overload --corner $(CORNER) --out build/signoff/fourpath.overload.$(CORNER)
 
 sine-fine: build
 	$(SIGNOFF) sim $(CONFIG) sine_fine --corner $(CORNER) --out build/signoff/fourpath.sine_fine.$(CORNER)

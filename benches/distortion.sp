@@ -154,7 +154,7 @@ CWINN O2N 0 12f
 * REPLICA OF C1
 * Same size as XC1P of fp_int1, which must be followed here.
 Vc1 C1A 0 dc 0 ac 1
-Xc1 C1A C1B sky130_fd_pr__cap_mim_m3_1 w=30.94 l=30.94
+Xc1 C1A C1B sky130_fd_pr__cap_mim_m3_1 w=30.16 l=30.16
 Vc1m C1B 0 0
 
 .control

@@ -119,7 +119,7 @@ Vrz RZA 0 0.1
 Xrz RZA RZB 0 sky130_fd_pr__res_high_po w=1.41 l=38.7
 Vrzm RZB 0 0
 Vc2 C2A 0 dc 0 ac 1
-Xc2 C2A C2B sky130_fd_pr__cap_mim_m3_1 w=16.52 l=16.52
+Xc2 C2A C2B sky130_fd_pr__cap_mim_m3_1 w=16.10 l=16.10
 Vc2m C2B 0 0
 
 .control

@@ -158,6 +158,14 @@ Vmgn MID MGN 0
 Xr2legs VREFP MR2 0 fp_r2_replica
 Vmr2 MR2 MID 0
 
+* RESONATOR
+* Each side from 0.1 V off MID into its ammeter, as INT2's outputs drive it.
+Vresh RESH 0 dc 0.7 ac 0
+Vresl RESL 0 0.5
+Xres 0 MRP MRN RESL RESH fp_resonator
+Vmrp MRP MID 0
+Vmrn MID MRN 0
+
 .control
 set num_threads=1
 
@@ -187,10 +195,12 @@ let rdac2n3_ohm = (0.6 - v(VREFN))/i(Vm2n3)
 let rinp_ohm = (v(VREFP) - v(xinlegs.midp))/i(Vmgp)
 let rinn_ohm = (v(xinlegs.midn) - v(VREFN))/i(Vmgn)
 let r2_ohm = (v(VREFP) - 0.6)/i(Vmr2)
+let rresp_ohm = 0.1/i(Vmrp)
+let rresn_ohm = 0.1/i(Vmrn)
 print ib2_ua vcm vcm2
 print rdac1p0_ohm rdac1n0_ohm rdac2p0_ohm rdac2n0_ohm rdac1p1_ohm rdac1n1_ohm rdac2p1_ohm rdac2n1_ohm
 print rdac1p2_ohm rdac1n2_ohm rdac2p2_ohm rdac2n2_ohm rdac1p3_ohm rdac1n3_ohm rdac2p3_ohm rdac2n3_ohm
-print rinp_ohm rinn_ohm r2_ohm
+print rinp_ohm rinn_ohm r2_ohm rresp_ohm rresn_ohm
 
 * STEPS
 * The step run goes first. Run after the small-signal analyses and their
@@ -233,6 +243,14 @@ alter @Vdn2[acmag] = 0
 let gain1_db = ac1.gain1_db
 let gain2_db = ac2.gain2_db
 print gain1_db gain2_db
+
+* RESONATOR LAG
+* Phase of one side's current near the NTF zero, from its spread capacitance.
+alter @Vresh[acmag] = 1
+ac lin 1 600k 600k
+let rres_lag_deg = -ph(i(Vmrp))*180/pi
+alter @Vresh[acmag] = 0
+print rres_lag_deg
 
 * FRONT-END NOISE
 * Input-referred to INT1's output over 1 kHz to 1 MHz, flicker included. An

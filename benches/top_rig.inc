@@ -33,10 +33,15 @@ Rrefn vref_n VREFN 10
 Crefn VREFN 0 100n
 
 * INPUT
+* A deck that sets kick (share of full scale) adds it to the level from
+* kick_on to kick_off, with 20 ns edges.
+.param kick=0 kick_on=1 kick_off=2
 Vinp vin_p 0 SIN({0.6 + 0.3*level} {0.3*swing} {tone} {ten})
-Rinp vin_p INP {rsrc}
+Vkickp vin_p kick_p PULSE(0 {0.3*kick} {kick_on} 20n 20n {kick_off - kick_on - 20n} 10)
+Rinp kick_p INP {rsrc}
 Vinn vin_n 0 SIN({0.6 - 0.3*level} {-0.3*swing} {tone} {ten})
-Rinn vin_n INN {rsrc}
+Vkickn vin_n kick_n PULSE(0 {-0.3*kick} {kick_on} 20n 20n {kick_off - kick_on - 20n} 10)
+Rinn kick_n INN {rsrc}
 
 * CLOCK
 * 50 Ohm source, 100 ps edges, pad and bond estimate at the pin.
@@ -63,3 +68,4 @@ CGCLK GCLK 0 20f
 .include ../cells/fp_top.spice
 .include ../cells/fp_int1.spice
 .include ../cells/fp_int2.spice
+.include ../cells/fp_resonator.spice

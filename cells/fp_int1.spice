@@ -10,10 +10,11 @@ XMENP ENB EN VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.25 ad=0.29 as=0.29 pd=2.58 
 XMENN ENB EN VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.25 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * INTEGRATING CAPS
-* 1.933 pF, the loop's 1.74 pF for RC centred at 0.9 of nominal. The loop is
-* closest to instability at the lowest RC (0.73) with the OTAs' lag.
-XC1P VGP OUTN sky130_fd_pr__cap_mim_m3_1 w=30.94 l=30.94
-XC1N VGN OUTP sky130_fd_pr__cap_mim_m3_1 w=30.94 l=30.94
+* 1.836 pF, the loop's 1.74 pF for RC centred at 0.95 of nominal. The lowest RC
+* (0.73) with the OTAs' lag sets the upper end, and the resonator's zero holds
+* the noise shaping at the highest (1.33).
+XC1P VGP OUTN sky130_fd_pr__cap_mim_m3_1 w=30.16 l=30.16
+XC1N VGN OUTP sky130_fd_pr__cap_mim_m3_1 w=30.16 l=30.16
 
 * RESET
 XMRPN VGP ENB OUTN VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

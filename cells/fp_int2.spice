@@ -18,10 +18,10 @@ XR2N INN VGN VSS sky130_fd_pr__res_high_po w=1.41 l=140.8
 * which would otherwise take most of the phase margin of a loop crossing near 300 MHz. It
 * delays the Rz term by Rz x Cz (0.7 ns at tt, 1.0 ns at ss_hot) before the next sample 3 ns on.
 * A larger Cz buys phase margin at ss_cold and costs step share at ss_hot.
-XC2P VGP ZP sky130_fd_pr__cap_mim_m3_1 w=16.52 l=16.52  ; 0.556 pF, RC centred at 0.9 as C1
+XC2P VGP ZP sky130_fd_pr__cap_mim_m3_1 w=16.10 l=16.10  ; 0.528 pF, RC centred at 0.95 as C1
 XRZP ZP OUTN VSS sky130_fd_pr__res_high_po w=1.41 l=38.7  ; 9.2 kOhm
 XCZP ZP OUTN sky130_fd_pr__cap_mim_m3_1 w=6.1 l=6.1  ; 78 fF
-XC2N VGN ZN sky130_fd_pr__cap_mim_m3_1 w=16.52 l=16.52
+XC2N VGN ZN sky130_fd_pr__cap_mim_m3_1 w=16.10 l=16.10
 XRZN ZN OUTP VSS sky130_fd_pr__res_high_po w=1.41 l=38.7
 XCZN ZN OUTP sky130_fd_pr__cap_mim_m3_1 w=6.1 l=6.1
 

@@ -8,6 +8,7 @@ XDIV VDD VSS EN VREFP VREFN VCM fp_refdiv
 XIN VDD VSS EN TEST VCM INP INN G1P G1N fp_input
 XINT1 VDD VSS EN IB1 VCM G1P G1N O1P O1N fp_int1
 XINT2 VDD VSS EN IB2 VCM O1P O1N G2P G2N O2P O2N fp_int2
+XRES VSS G1P G1N O2P O2N fp_resonator
 
 * FEEDBACK RESISTORS
 XDAC0 VSS VREFP VREFN L1P0 L1N0 L2P0 L2N0 fp_dacres

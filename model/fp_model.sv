@@ -13,12 +13,13 @@ module fp_model;
   real vref       = 0.6;                          // VREFP - VREFN, also full scale
   real rin_kohm   = 20.0;
   real rdac1_kohm = 20.0;
-  real c1_pf      = 1.933;
+  real c1_pf      = 1.836;
   real rs1_kohm   = 0.0;                          // INT1's series term, about -1/gm of its OTA
   real r2_kohm    = 32.7;
-  real c2_pf      = 0.556;
+  real c2_pf      = 0.528;
   real rz_kohm    = 9.2;
   real rdac2_kohm = 76.5;
+  real rres_kohm  = 2200.0;                       // resonator, INT2's output to INT1's input; 0 for none
 
   // OTAS
   // Each integrator's closed-loop lag, and the lag of INT2's Rz term, are fitted to step
@@ -53,7 +54,7 @@ module fp_model;
   string  params_file, out_file;
 
   // DERIVED
-  real rin, rdac1 [0:3], c1, rs1, r2, c2, rz, rdac2 [0:3];
+  real rin, rdac1 [0:3], c1, rs1, r2, c2, rz, rdac2 [0:3], rres;
   real gain1, gain2, alpha1, alpha2, alphaz, sigma;
 
   // STATE
@@ -83,6 +84,7 @@ module fp_model;
     else if (name == "c2_pf")      c2_pf = value;
     else if (name == "rz_kohm")    rz_kohm = value;
     else if (name == "rdac2_kohm") rdac2_kohm = value;
+    else if (name == "rres_kohm")  rres_kohm = value;
     else if (name == "gain1_db")   gain1_db = value;
     else if (name == "tau1_ns")    tau1_ns = value;
     else if (name == "gain2_db")   gain2_db = value;
@@ -156,6 +158,7 @@ module fp_model;
     if (!$value$plusargs("out=%s", out_file)) $fatal(1, "fp_model: +out=FILE is needed");
     if (bits <= 0) $fatal(1, "fp_model: +bits must be positive");
     if (rc <= 0.0) $fatal(1, "fp_model: rc must be positive");
+    if (rres_kohm < 0.0) $fatal(1, "fp_model: rres_kohm must not be negative");
     if (tau1_ns < 0.0 || tau2_ns < 0.0 || tauz_ns < 0.0) $fatal(1, "fp_model: a lag must not be negative");
 
     // COMPONENTS
@@ -164,6 +167,7 @@ module fp_model;
     rin = rin_kohm * 1e3 * $sqrt(rc);
     r2 = r2_kohm * 1e3 * $sqrt(rc);
     rz = rz_kohm * 1e3 * $sqrt(rc);
+    rres = rres_kohm * 1e3 * $sqrt(rc);
     c1 = c1_pf * 1e-12 * $sqrt(rc);
     rs1 = rs1_kohm * 1e3 * $sqrt(rc);
     c2 = c2_pf * 1e-12 * $sqrt(rc);
@@ -228,6 +232,7 @@ module fp_model;
         // The OTA's input sits at v/A, which every resistor current sees.
         vx1 = v1 / gain1;
         i1 = (vin - vx1) / rin - share * (held[path] * vref + vx1) / rdac1[path];
+        if (rres > 0.0) i1 = i1 - (v2 + vx1) / rres;
         vc1 = vc1 + i1 / c1 * STEP;
         u1 = (vc1 + rs1 * i1) / (1.0 + 1.0 / gain1);
         v1 = v1 + (u1 - v1) * alpha1;

@@ -237,6 +237,7 @@ def parameters(loop, phases, comparator, int1, int2):
     rdac2 = [pair(*need(loop, [f"rdac2p{k}_ohm", f"rdac2n{k}_ohm"], "model_loop")) for k in range(PATHS)]
     params["rin_kohm"] = rin / 1e3
     params["r2_kohm"] = r2 / 1e3
+    params["rres_kohm"] = pair(*need(loop, ["rresp_ohm", "rresn_ohm"], "model_loop")) / 1e3
     mean, errors = path_errors(rdac1)
     params["rdac1_kohm"] = mean / 1e3
     params.update({f"rdac1_err{k}": errors[k] for k in range(PATHS)})

@@ -75,16 +75,37 @@ def test_script_fails_on_unknown_name(tmp_path):
     assert "density" not in result.stdout
 
 
+def tone_sndr(image, tmp_path, params, bits=2 ** 15):
+    tone = model.whole_bin_tone(100e3, bits)
+    found = model.run(image, tmp_path / "bits.txt", bits, params, tone=tone, amp=0.5)
+    return tone, sndr.score(2 * found - 1, model.RATE, tone, 1e6)[0]
+
+
 def test_tone_matches_the_loop_calculation(image, tmp_path):
     bits = 2 ** 15
-    tone = model.whole_bin_tone(100e3, bits)
-    found = sndr.score(2 * model.run(image, tmp_path / "bits.txt", bits, IDEAL, tone=tone, amp=0.5) - 1,
-                       model.RATE, tone, 1e6)[0]
-    # loopcalc holds the loop targets at RC 1, and the circuit is sized for RC 0.9.
-    reference = loopcalc.bitstream(1 / 0.9, bits, level=0.5, tone=tone, gap=0.0, steps=32)
+    plain = params_file(tmp_path, IDEAL.read_text() + "rres_kohm 0\n")
+    tone, found = tone_sndr(image, tmp_path, plain, bits)
+    # loopcalc holds the loop targets at RC 1 and has no resonator, and the circuit is
+    # sized for RC 0.95.
+    reference = loopcalc.bitstream(1 / 0.95, bits, level=0.5, tone=tone, gap=0.0, steps=32)
     expected = sndr.score(reference, model.RATE, tone, 1e6)[0]
     assert found > 60
     assert found == pytest.approx(expected, abs=3)
+
+
+def test_resonator_lifts_the_slow_loop(image, tmp_path):
+    # At RC 1.33 every coefficient is 0.75 of its target and the zero buys several dB.
+    slow = IDEAL.read_text() + "rc 1.33\n"
+    _, without = tone_sndr(image, tmp_path, params_file(tmp_path, slow + "rres_kohm 0\n"))
+    _, with_zero = tone_sndr(image, tmp_path, params_file(tmp_path, slow + "rres_kohm 2200\n"))
+    assert with_zero > without + 2
+
+
+def test_negative_resonator_fails(tmp_path):
+    bad = params_file(tmp_path, "rres_kohm -1\n")
+    result = subprocess.run([sys.executable, str(ROOT / "scripts" / "model.py"), "--build", str(tmp_path),
+                             "--params", str(bad), "--level", "0.5"], capture_output=True, text=True)
+    assert result.returncode != 0
 
 
 def test_late_decision_keeps_the_previous_bit(image, tmp_path):

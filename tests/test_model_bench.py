@@ -23,7 +23,7 @@ def as_printed(figures):
 
 def loop_figures(**changes):
     figures = {"ib2_ua": 11.7, "vcm": 0.6, "vcm2": 0.59, "decided": 1.8, "rinp_ohm": 20e3, "rinn_ohm": 20e3,
-               "r2_ohm": 32.7e3, "gain1_db": 40.0, "gain2_db": 51.0, "noise_total_uv": 50.0}
+               "r2_ohm": 32.7e3, "rresp_ohm": 2.2e6, "rresn_ohm": 2.3e6, "gain1_db": 40.0, "gain2_db": 51.0, "noise_total_uv": 50.0}
     for k in range(4):
         figures.update({f"rdac1p{k}_ohm": 20e3, f"rdac1n{k}_ohm": 20e3, f"rdac2p{k}_ohm": 76.5e3,
                         f"rdac2n{k}_ohm": 76.5e3})
@@ -153,6 +153,7 @@ def test_parameters_from_block_figures():
     assert params["c1_pf"] == pytest.approx(2.2)
     assert params["rs1_kohm"] == pytest.approx(-1.2)
     assert params["rz_kohm"] == pytest.approx(9.8)
+    assert params["rres_kohm"] == pytest.approx(2248.89, abs=0.01)
     assert params["tau2_ns"] == pytest.approx(0.6)
     assert params["tauz_ns"] == pytest.approx(0.55)
     assert params["width_ps3"] == pytest.approx(1.5)
