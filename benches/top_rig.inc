@@ -37,10 +37,10 @@ Crefn VREFN 0 100n
 * kick_on to kick_off, with 20 ns edges.
 .param kick=0 kick_on=1 kick_off=2
 Vinp vin_p 0 SIN({0.6 + 0.3*level} {0.3*swing} {tone} {ten})
-Vkickp vin_p kick_p PULSE(0 {0.3*kick} {kick_on} 20n 20n {kick_off - kick_on - 20n} 10)
+Vkickp kick_p vin_p PULSE(0 {0.3*kick} {kick_on} 20n 20n {kick_off - kick_on - 20n} 10)
 Rinp kick_p INP {rsrc}
 Vinn vin_n 0 SIN({0.6 - 0.3*level} {-0.3*swing} {tone} {ten})
-Vkickn vin_n kick_n PULSE(0 {-0.3*kick} {kick_on} 20n 20n {kick_off - kick_on - 20n} 10)
+Vkickn kick_n vin_n PULSE(0 {-0.3*kick} {kick_on} 20n 20n {kick_off - kick_on - 20n} 10)
 Rinn kick_n INN {rsrc}
 
 * CLOCK

@@ -5,7 +5,8 @@ The plan was reviewed before design work by readers who had only the specificati
 the plan. Each finding below was worked as a concrete case and fixed in the plan before
 the first circuit was drawn. A second reading of the plan added cases R2-1 to R2-4, a
 reading of the first circuit's netlists and benches added R3-1 to R3-9, and a reading of
-the landed design with its model, drawn core and benches added R4-1 to R4-15. The last column
+the landed design with its model, drawn core and benches added R4-1 to R4-15, and a reading
+of the in-band NTF zero added R5-1 to R5-5. The last column
 names the bench or run that covers the finding, or says that it has not run yet and which
 part will cover it.
 
@@ -322,10 +323,10 @@ part will cover it.
      - A resonator resistor for an in-band NTF zero was sized for the wrong capacitors and
        its spread capacitance can make it grow in overload.
      - major
-     - No resonator is built. On the model an ideal 1.8 to 2.6 MOhm pair lifts ss_hot to
-       67.2 dB clean. It needs a distributed model, damping, an overload reset and a recovery
-       bench first.
-     - ``doc/model.md`` (model study); ``loop-margin-ss_hot`` in ``signoff/pending``
+     - ``fp_resonator`` is 2.2 MOhm of res_xhigh_po in eight segments a side, sized for the
+       built C1 and C2. Its lag at 600 kHz is 0.53 to 1.05 deg, and the OTAs' finite gain and Rz
+       damp it to a Q of 4.0 to 4.6 with the loop open (``doc/resonator.md``). Rows R5-1 to R5-5.
+     - model bench (``rres_lag_deg`` in ``model_loop.log``); ``make overload``
    * - R4-13
      - The kit gives about 0.07% a path for the Rdac1 legs, and 0.03% needs six times the
        area.
@@ -350,3 +351,43 @@ part will cover it.
        sine at ss_hot gives 59.80 dB at 3e-4 (commit 8c65741); the schematic core has not run at
        this commit. No mend yet.
      - ``make charge``; ``drawn-core-ss_hot`` in ``signoff/pending``
+   * - R5-1
+     - A resonator of 2.2 MOhm in res_high_po carries about 0.37 pF along its length, lags the
+       zero by tens of degrees and turns the open-loop resonator's damping negative.
+     - major
+     - res_xhigh_po at 0.35 um needs a sixth of the squares, and eight segments carry the kit's
+       own spread capacitance. The lag at 600 kHz is 0.76 deg at tt and 1.05 deg at ss_hot, about
+       2e4 /s of negative damping against 3e5 to 6e5 /s of damping from the OTAs' gain and Rz.
+     - model bench (``rres_lag_deg``), ``doc/resonator.md``
+   * - R5-2
+     - Beyond full scale both integrators run to their rails, and the resonator could hold an
+       oscillation after the input returns.
+     - major
+     - With the comparators held, the two integrators and the resonator decay with a Q of 4.0 to
+       4.6 (1.7 to 3.3 us), from the model's equations and the bench's block values. No overload
+       reset is built. A whole-circuit run at +1.2 of full scale for 2.5 us counts the ones after
+       the input returns to +0.5.
+     - ``make overload`` (``benches/overload.sp``) at ss_hot and ss_cold
+   * - R5-3
+     - xhigh_po does not follow high_po over the corners, so the zero could leave the band.
+     - minor
+     - In the kit's corners Rres/Rin stays at 104 to 113 against 110 at tt. The model bench takes
+       each corner's Rres from its own instance, and a model sweep over 1.8 to 2.7 MOhm moves the
+       figures by about as much as a change of tone phase does.
+     - model bench (``rres_kohm``)
+   * - R5-4
+     - Centring C1 and C2 for RC 0.95 raises the coefficients at the low-RC corners, where the
+       loop was closest to instability.
+     - major
+     - The stability and INT2 step rows rerun at the new C2 (61.1 deg at ss_cold, 90.9% at
+       ss_hot). The model gives 68.33 and 70.06 dB clean at the two cold crossings (fast with low
+       R and C, slow with high R and C), against 65.5 dB at the first with the capacitors at 0.9
+       and the resonator.
+     - ``stability``, ``int2step``; ``make model-corners``
+   * - R5-5
+     - The Rz fault was a direct-path loss that the loop could not hide; with the resonator
+       holding the noise shaping, the fault could stop moving the model's SNDR.
+     - minor
+     - The fault's patch follows the new C2. Without Rz the model gives 50.0 dB at ss_cold and
+       54.8 dB at ff_hot on the nominal block values, so the ``sndr`` row still fails.
+     - ``[[fault]]`` ``int2_rz_dropped``

@@ -8,6 +8,7 @@ The model steps the differential loop at T/32 with forward Euler. All quantities
 
 - INT1 integrates `i1 = (vin - vx1)/Rin - s (b vref + vx1)/Rdac1[k]` on C1, where `vx1 = v1/A1` is the virtual ground that the OTA's finite gain leaves, b is the fed-back bit (+1 or -1), k the path whose window is open and s the share of the step in which the window conducts.
 - INT1's output is `u1 = (vc1 + Rs1 i1)/(1 + 1/A1)` through a first-order lag tau1. Rs1 is the series term that an integrator with a finite-gm OTA shows in its step response (about -1/gm, so negative).
+- The resonator adds `-(v2 + vx1)/Rres` to i1, the current of INT2's output into INT1's virtual ground with the legs' sign. `rres_kohm 0` leaves it out. The resonator's lag from its spread capacitance (0.5 to 1.1 deg at 600 kHz, printed by the bench) is left out.
 - INT2 integrates `i2 = (v1 - vx2)/R2 - s (b vref + vx2)/Rdac2[k]` on C2. Its output is `u2 = (vc2 + Rz iz)/(1 + 1/A2)` through a lag tau2, where iz is i2 through a lag tauz, the Rz Cz corner of the series zero.
 - Window k conducts in the master periods n with n mod 4 = k, from the start of the period to `T - gap + width[k]`.
 - Comparator k samples v2 a lead[k] before window k opens. Its decision takes `delay[k] + regen[k] ln(1 mV/|v2 - offset[k]|)`. A decision that is not ready when its window opens is lost, because the StrongARM resets then, so the NOR latch keeps feeding the path's previous bit, DOUT carries that bit, and the model counts it in `late_decisions`.
@@ -20,8 +21,9 @@ The parameters are read from `+params=FILE`, one `name value` a line. A name lef
 |---|---|---|
 | rc | 1.0 | share of nominal |
 | rin_kohm, rdac1_kohm, r2_kohm, rz_kohm, rdac2_kohm | 20, 20, 32.7, 9.2, 76.5 | kOhm |
+| rres_kohm | 2200 | kOhm |
 | rs1_kohm | 0 | kOhm |
-| c1_pf, c2_pf | 1.933, 0.556 | pF |
+| c1_pf, c2_pf | 1.836, 0.528 | pF |
 | vref | 0.6 | V |
 | gain1_db, tau1_ns | 52, 2.5 | dB, ns |
 | gain2_db, tau2_ns, tauz_ns | 52, 1.3, 0 | dB, ns, ns |
@@ -30,7 +32,7 @@ The parameters are read from `+params=FILE`, one `name value` a line. A name lef
 | lead_nsK, delay_nsK, regen_psK, offset_mvK | 3.90625, 0, 0, 0 | ns, ns, ps, mV |
 | noise_nv | 0 (off) | nV/rtHz, input-referred |
 
-The defaults are the loop's own values with the behavioural loop's lags. `make model` runs them (69.96 dB on the tone below, densities 0.75537 and 0.24463 at +0.5 and -0.5 of full scale). With `model/ideal.txt` (no lag, no gain error, no gap) it gives 67.56 dB and 0.75000 and 0.25000.
+The defaults are the loop's own values with the behavioural loop's lags. `make model` runs them (72.59 dB on the tone below, densities 0.75537 and 0.24463 at +0.5 and -0.5 of full scale). With `model/ideal.txt` (no lag, no gain error, no gap) it gives 72.33 dB and 0.74951 and 0.25049. The ideal loop's densities sit 0.05% of full scale off 0.75 and 0.25 because the resonator's current depends on INT2's mean output, which is not exactly zero at a DC input.
 
 ## Model bench
 
@@ -38,7 +40,7 @@ The defaults are the loop's own values with the behavioural loop's lags. `make m
 
 | Deck | Circuit | Figures taken |
 |---|---|---|
-| `benches/model_loop.sp` | fp_input, both integrators as OTA and network, fp_bias, fp_refdiv, four fbswitch slices with their legs (path 0 straight), four comparators as INT2's load | each path's Rdac1 and Rdac2 pair and the Rin pair from their own instances; R2; each OTA's gain at 100 Hz with its real load; `.noise` of the front end referred to the input, 1 kHz to 1 MHz, flicker in; a current step into each integrator |
+| `benches/model_loop.sp` | fp_input, both integrators as OTA and network, fp_bias, fp_refdiv, four fbswitch slices with their legs (path 0 straight), four comparators as INT2's load, and fp_resonator on its own | each path's Rdac1 and Rdac2 pair and the Rin pair from their own instances; R2; the resonator pair and its lag at 600 kHz; each OTA's gain at 100 Hz with its real load; `.noise` of the front end referred to the input, 1 kHz to 1 MHz, flicker in; a current step into each integrator |
 | `benches/model_phases.sp` | fp_phases loaded by four comparator and fbswitch slices with fp_top's line loads | each window's width, the mean gap, each comparator clock's lead |
 | `benches/model_comparator.sp` | four schematic comparator slices, each on its own input pair | each slice's offset and memory from one ramp up and down in 1 mV steps, its delay 1 to 2 mV past the trip point, and a regeneration time from delay against ln(overdrive) |
 

@@ -14,6 +14,8 @@ The kit moves R and C to 1.33 of nominal at ss_hot, and the capacitors are centr
 2. The loop's coefficients moved one at a time by 10% on the model, with the nominal ss_hot and ss_cold block values of commit 8891f81: C1, C2, Rdac2 and R2. None lifted ss_hot above its 66.3 dB there, and each that helped ss_cold cost ss_hot.
 3. An in-band NTF zero on the model: a cross-coupled 1.8 to 2.6 MOhm pair from INT2's output to INT1's virtual ground, ideal, lifts ss_hot to 67.2 to 67.3 dB clean and every other corner by 1 to 4 dB.
 
+4. The resonator built (`doc/resonator.md`): 2.2 MOhm of res_xhigh_po from INT2's outputs to INT1's virtual grounds, with C1 and C2 centred for RC 0.95 (branch commit b2f7c4b, schematic block runs). ss_hot gives 67.92 dB clean and 66.57 dB nominal with noise, and 64.70, 64.21 and 63.69 dB over the three mismatch samples. The clean target is met, and the 64 dB target is missed by 0.31 dB at one sample.
+
 ## Fix
 
-Not made. The NTF zero is the lever that works, but it changes the architecture and needs a distributed model of the 2.2 MOhm res_high_po (about 0.37 pF along it), damping, an overload reset and a recovery bench before it can go into the circuit. Until then ss_hot stands in `signoff/pending` with the figures above.
+The resonator of attempt 4 is the fix. It meets the clean target at every corner and at both cold crossings, and lifts the worst ss_hot sample from 62.14 to 63.69 dB, so the `sndr` row's margin at ss_hot grows from 0.14 to 1.69 dB. The 64 dB target for every sample is still missed at ss_hot by 0.31 dB, where the samples lose 2.4 to 2.9 dB to path mismatch and stand in `signoff/pending` with these figures.

@@ -1,0 +1,40 @@
+# In-band NTF zero
+
+The loop's coefficients follow the product of R and C, which the kit moves from 0.73 of nominal (ss_cold) to 1.33 (ss_hot). Without a resonator the capacitors had to be centred for RC 0.9 to keep the low-RC corners stable, and at ss_hot every coefficient was then 0.68 of its target. The noise transfer function was weak there, the model gave 65.28 dB clean, and the loop's own dynamics put the third and fifth harmonics of the sine at -67 to -68 dBc (`doc/failures/loop-ss_hot-margin.md`, `doc/distortion.md`).
+
+`fp_resonator` feeds each of INT2's outputs back into the opposite virtual ground of INT1 through 2.2 MOhm, with the same sign as the feedback legs. With C1 and C2 this puts a pair of NTF zeros in the band, near 545 kHz at tt. The capacitors are now centred for RC 0.95 (C1 = 1.836 pF, C2 = 0.528 pF), which the resonator allows because it holds the noise shaping where the coefficients are low.
+
+## Circuit
+
+| Part | Value | Reason |
+|---|---|---|
+| Resistor | res_xhigh_po, 0.35 um wide, eight segments of 37.3 um a side | 2.2 MOhm at tt. xhigh_po needs a sixth of high_po's squares, so the spread capacitance is about 20 fF a side |
+| Segments | the kit's model puts half of each segment's capacitance at each of its ends | a distributed line, so the lag at the zero is simulated rather than estimated |
+| Wire estimate | 6 fF at each of INT2's outputs | about 150 um of metal 2 to INT1 |
+
+The resistor has no path to a supply, so it adds nothing with EN low.
+
+## Block figures
+
+From the model bench at each corner (schematic, `signoff sim signoff/fourpath.toml model --corner C --samples 0`, branch commit b2f7c4b). The lag is the phase of one side's current at 600 kHz against its drive, with the far end held.
+
+| Corner | Rres | Rres / Rin | Lag at 600 kHz | Zero (from the fitted loop) | Open-loop Q | Decay time |
+|---|---|---|---|---|---|---|
+| tt | 2.199 MOhm | 110 | 0.76 deg | 545 kHz | 4.6 | 2.7 us |
+| ss_hot | 2.528 MOhm | 106 | 1.05 deg | 420 kHz | 4.3 | 3.3 us |
+| ss_cold | 1.869 MOhm | 113 | 0.53 deg | 729 kHz | 4.0 | 1.7 us |
+| ff_hot | 1.869 MOhm | 104 | 0.53 deg | 701 kHz | 4.0 | 1.8 us |
+
+xhigh_po follows high_po over the corners to within 6%, so the zero moves with C1 and C2 and not with the resistors. The zero, Q and decay time are the eigenvalues of the two integrators with the comparators held (the loop opened), using the model's equations with the bench's fitted gains, capacitors and Rz. The OTAs' finite gain and Rz damp the resonator, so it decays by itself when the loop is open. The spread capacitance's lag adds about 2e4 /s of negative damping against 3e5 to 6e5 /s, so it cannot make the resonator grow. The model leaves the lag out.
+
+## Loop on the model
+
+A sweep on the model, with each corner's fitted block values scaled, chose the centring and the resistor (2^15 bits, -6 dBFS at 101.6 kHz, no noise or mismatch). Capacitors at RC 0.9 with 2.2 MOhm put the fast, cold crossing with low R and C (ff_cold_low_rc) at 65.5 dB. Centring at RC 0.95 lifted it to 69.0 dB and kept ss_hot at 68.6 dB. Centring at RC 1.0 gave 71.1 dB there but ss_hot 66.9 dB. 1.8 and 2.7 MOhm gave the same spread of figures, so the resistor is not critical.
+
+The figures of the built loop are in `doc/model.md`.
+
+## Overload
+
+With the input beyond full scale the one-bit loop cannot balance INT1, and both integrators run to their rails. `benches/overload.sp` drives +1.2 of full scale for 2.5 us, from 0.5 us after EN, then returns to +0.5, and counts the ones in 128 bits during the overload and from 250 ns, 500 ns, 1 us and 1.5 us after it. `make overload CORNER=C` runs it. No row reads it.
+
+No overload reset is built, because the resonator decays by itself with the loop open.
