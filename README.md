@@ -13,7 +13,9 @@ the direct path that this half-period delay needs.
 
 ```
  INP/INN -> fp_input (Rin, dummy gates, test short) -> INT1 --R2--> INT2 (C2 + Rz || Cz) --> 4 x fp_comparator
-                                                        ^            ^                          |
+                                                        ^  ^         ^       |                  |
+                                                        |  +- fp_resonator <-+                  |
+                                                        |            |                          |
             4 x fp_dacres legs on VREFP/VREFN, steered straight, crossed or parked <-------------+
             by 4 x fp_fbswitch in their windows
  CLK -> fp_phases: NAND(EN) gate, Johnson counter, NOR decode, retiming latches, non-overlap
@@ -171,23 +173,27 @@ mismatch sample that it runs at: each integrator's lag, series term and capacito
 run with its real loads, each OTA's gain, each path's legs, R2, the front end's input noise from
 `.noise` (an estimate), each window's width, gap and lead, and each comparator's offset, delay and
 regeneration time. It then scores a -6 dBFS, 101.5625 kHz tone over 1 MHz on 2^15 bits.
-`doc/model.md` gives the equations, the bench and the figures. At commit e09b572 (model,
-schematic block runs):
+`doc/model.md` gives the equations, the bench and the figures. At branch commit b2f7c4b, with the
+resonator and the capacitors centred for RC 0.95 (model, schematic block runs, `signoff sim`):
 
 | Corner | Clean | Nominal with noise | Three samples with noise and mismatch |
 |---|---|---|---|
-| tt | 68.30 dB | 67.02 dB | 65.79 to 66.75 dB |
-| ss_hot | 65.28 dB | 64.47 dB | 62.14 to 63.66 dB |
-| ss_cold | 69.14 dB | 67.44 dB | 65.26 to 66.65 dB |
-| ff_hot | 69.75 dB | 67.83 dB | 66.54 to 67.16 dB |
+| tt | 72.41 dB | 69.86 dB | 67.95 to 68.67 dB |
+| ss_hot | 67.92 dB | 66.57 dB | 63.69 to 64.70 dB |
+| ss_cold | 68.63 dB | 67.65 dB | 65.49 to 67.27 dB |
+| ff_hot | 70.28 dB | 69.03 dB | 66.66 to 68.68 dB |
+| ff_cold_low_rc (crossing) | 68.33 dB | 67.73 dB | not run |
+| ss_cold_high_rc (crossing) | 70.06 dB | 67.66 dB | not run |
 
-The `sndr` row is met at every corner, by 0.14 dB at ss_hot. ss_hot misses the loop's own
-targets of 67 dB clean and 64 dB with noise and mismatch, and stands in `signoff/pending`
-(`doc/failures/loop-ss_hot-margin.md`). `make mismatch` scored 26 of 30 draws at ss_hot from
-60.74 to 64.43 dB, three of them under 62 dB, and 10 of 10 at ss_cold from 63.88 to 66.65 dB.
-One run of the bench took about 90 s of CPU at commit e8c29ad; its phases deck now runs at reltol
-3e-4, which cut that deck by about 38% and moved the tt and ss_hot figures within their scatter
-(`doc/cost.md`).
+The `sndr` row is met at every corner, by 1.69 dB at ss_hot. Every corner and crossing meets the
+loop's own clean target of 67 dB, and ss_hot misses the 64 dB target for every sample with noise
+and mismatch by 0.31 dB, so it stays in `signoff/pending` (`doc/failures/loop-ss_hot-margin.md`).
+The stretch row (68 dB) is met at tt and missed elsewhere. Before the resonator (commit e09b572)
+ss_hot gave 65.28 dB clean and 62.14 to 63.66 dB over the samples. `make mismatch` has not run on
+this design; at commit e09b572 it scored 26 of 30 draws at ss_hot from 60.74 to 64.43 dB, three of
+them under 62 dB, and 10 of 10 at ss_cold from 63.88 to 66.65 dB. One run of the bench took about
+90 s of CPU at commit e8c29ad; its phases deck now runs at reltol 3e-4, which cut that deck by
+about 38% (`doc/cost.md`).
 
 ### Comparator offsets
 
@@ -240,11 +246,15 @@ allows, and stand in `signoff/pending`. A run of commit 984995e beside two sine 
 
 ## Design notes
 
-- The loop values follow the plan's coefficient table with the capacitors centred for RC 0.9 of
-  nominal: Rin = Rdac1 = 20 kOhm, C1 = 1.933 pF, R2 = 32.7 kOhm, C2 = 0.556 pF in series with
-  Rz = 9.2 kOhm, Rdac2 = 76.5 kOhm. The behavioural loop calculation (`scripts/loopcalc.py`,
-  `doc/sine.md`) put the lowest RC (0.73, ss_cold) closest to instability with the OTAs' lag,
-  where the old centring of 1.05 was set for a range of 0.79 to 1.33.
+- The loop values follow the plan's coefficient table with the capacitors centred for RC 0.95 of
+  nominal: Rin = Rdac1 = 20 kOhm, C1 = 1.836 pF, R2 = 32.7 kOhm, C2 = 0.528 pF in series with
+  Rz = 9.2 kOhm, Rdac2 = 76.5 kOhm. The lowest RC (0.73, ss_cold) is closest to instability with
+  the OTAs' lag, and the highest (1.33, ss_hot) has the weakest noise shaping.
+- fp_resonator, 2.2 MOhm of res_xhigh_po from each of INT2's outputs to INT1's opposite virtual
+  ground, puts an NTF zero in the band (420 to 730 kHz over the corners) and holds the noise
+  shaping at high RC. It lifted ss_hot on the model from 65.28 to 67.92 dB clean and moved the
+  sine's third and fifth harmonics there from -67.2 and -68.7 dBc to -74.1 and -72.2 dBc on the
+  model (`doc/resonator.md`).
 - Rin and Rdac1 are 4.4 um wide for 0.06% sigma each.
 - No switch passes a reference level. Each leg is tied to VREFP or VREFN and steered at its
   virtual-ground end, straight, crossed or parked at VCM, so no resistor end floats.
@@ -285,6 +295,7 @@ line is `SIGNOFF PASS` is signed off.
     make picture    # doc/fp_core-layout.png
     make sine CORNER=ss_cold    # the whole circuit on a sine, scored for SNDR (about two hours)
     make sine-fine CORNER=ss_hot   # the same at reltol 1e-4, the second tolerance
+    make overload CORNER=ss_cold  # +1.2 of full scale for 2.5 us, the ones counted during and after
     make model      # the real-number loop model at its tt defaults: SNDR and two densities
     make model-sine # the model at each corner's nominal block values on the sine bench's tone and record
     make charge     # each window's feedback charge at ss_hot, extracted against schematic core

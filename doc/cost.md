@@ -118,6 +118,8 @@ Merging in the netlist leaves the drawing as it is. Wider drawn fingers would sa
 
 The clean-clone `.ci/run` of commit e8c29ad ran every whole-circuit bench at every corner, level and sample with the merged core and met every row with the figures of the README. With the model bench (about 90 s a run, 24 runs with its planted fault) the whole run took 12,031 s of CPU, 200.5 core-minutes, alone on the 8-core machine.
 
+The clean-clone `.ci/run` of commit 0a2c41b, with the phases deck at reltol 3e-4, passed (SIGNOFF OPEN, every row but the pending ones met) but ran beside nine other simulations on the same eight cores, with the load average at 15 to 19. It took 16,310 s of CPU (271.8 core-minutes) and 78.5 minutes of wall time. The CPU time of the same work grows on a loaded machine, so this run does not measure the budget, and it is recorded only as a green run.
+
 ## Fidelity
 
 The loose settings are not free for every figure. Their Newton and truncation errors leave a little charge in the integrating capacitors at every step, which the loop sees as a white input that it does not shape. A DC count averages it out, but a sine's in-band spectrum does not: at commit 1930bbd the sine bench gave 50.56 dB at tt with these settings against 66.11 dB with the defaults (extracted core), and 44.40 dB against 57.96 dB at ss_hot. The sine deck therefore sets the defaults again, and runs outside the sign-off (`doc/failures/whole-circuit-tolerance-floor.md`, which also holds the runs of reltol and trtol in between). The density bench at -0.5 of full scale gave the same 50 ones at ss_cold with both settings, and 48 against 49 ones at ss_hot.

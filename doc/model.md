@@ -57,20 +57,22 @@ Notes on the bench:
 
 ## Results
 
-All figures below are the model on schematic block runs, from `signoff sim signoff/fourpath.toml model` at commit e09b572 (three mismatch samples, and `--samples 0` for the nominal run). The clean figure is the nominal run's parameters with `noise_nv 0`, run through `scripts/model.py`.
+All figures below are the model on schematic block runs, from `signoff sim signoff/fourpath.toml model` at branch commit b2f7c4b, with the resonator and the capacitors centred for RC 0.95 (three mismatch samples, and `--samples 0` for the nominal run). The clean figure is the nominal run's parameters with `noise_nv 0`, run through `scripts/model.py`.
 
 | Corner | RC | Noise (nV/rtHz, estimate) | Clean | Nominal with noise | Three samples with noise and mismatch |
 |---|---|---|---|---|---|
-| tt | 1.0 | 48.4 | 68.30 dB | 67.02 dB | 65.79 to 66.75 dB |
-| ss_hot | 1.33 | 58.5 | 65.28 dB | 64.47 dB | 62.14 to 63.66 dB |
-| ss_cold | 0.73 | 40.5 | 69.14 dB | 67.44 dB | 65.26 to 66.65 dB |
-| ff_hot | 0.79 | 49.8 | 69.75 dB | 67.83 dB | 66.54 to 67.16 dB |
-| ff_cold_low_rc (crossing) | 0.74 | 40.1 | 68.20 dB | 66.90 dB | not run |
-| ss_cold_high_rc (crossing) | | 47.0 | 66.86 dB | 65.95 dB | not run |
+| tt | 1.0 | 48.4 | 72.41 dB | 69.86 dB | 67.95 to 68.67 dB |
+| ss_hot | 1.33 | 58.5 | 67.92 dB | 66.57 dB | 63.69 to 64.70 dB |
+| ss_cold | 0.73 | 40.4 | 68.63 dB | 67.65 dB | 65.49 to 67.27 dB |
+| ff_hot | 0.79 | 49.8 | 70.28 dB | 69.03 dB | 66.66 to 68.68 dB |
+| ff_cold_low_rc (crossing) | 0.74 | 40.0 | 68.33 dB | 67.73 dB | not run |
+| ss_cold_high_rc (crossing) | | 46.9 | 70.06 dB | 67.66 dB | not run |
 
 The crossings are `make model-corners` at the same commit (fast or slow transistors, -40 C, 1.62 V, low or high R and C).
 
-The `sndr` row (at least 62 dB) is met at every corner and sample, by 0.14 dB at ss_hot. The stretch row (68 dB) is missed everywhere. The loop's own targets are at least 67 dB clean and at least 64 dB for every sample with noise and mismatch. ss_hot misses both, and so does the slow, cold crossing with high R and C. The other corners meet the clean target, and tt, ss_cold and ff_hot meet the 64 dB one.
+The `sndr` row (at least 62 dB) is met at every corner and sample, by 1.69 dB at ss_hot. The stretch row (68 dB) is met at tt only. The loop's own targets are at least 67 dB clean and at least 64 dB for every sample with noise and mismatch. Every corner and both crossings meet the clean target, and every sample but one at ss_hot (63.69 dB) meets the 64 dB target.
+
+Before the resonator, at commit e09b572 with the capacitors centred for RC 0.9, the same bench gave 68.30, 65.28, 69.14 and 69.75 dB clean at tt, ss_hot, ss_cold and ff_hot, 62.14 to 63.66 dB over the ss_hot samples, and 68.20 and 66.86 dB clean at the two crossings.
 
 A single tone over 2^15 bits is itself an estimate. The same ss_hot parameters (sample 3) with six noise seeds gave 62.12 to 63.81 dB, and a change of a block value by a few parts in ten thousand moves a run by up to 1 dB: the nominal ss_hot run gave 65.81 dB clean and 63.58 dB with noise at commit 7ab6ed4, whose block values differ from these in the fourth digit. The figures above hold for the fixed seeds of the sign-off, which CI repeats exactly.
 
@@ -87,7 +89,7 @@ INT1's gain with its real load is only 37 to 40 dB, because R2 loads its folded 
 
 ## The ss_hot margin
 
-At ss_hot the resistors and capacitors are 1.33 times slower than nominal, and the capacitors are centred for RC 0.9, so the loop's coefficients are 0.68 of their targets and the noise transfer function is weak. The model studies below were run on the nominal ss_hot and ss_cold parameters of the bench at commit 8891f81 (66.30 and 69.60 dB clean there, within the scatter of the figures above), without noise. Single runs scatter by about 0.5 dB.
+The studies in this section predate the resonator and ran on the capacitors centred for RC 0.9. At ss_hot the resistors and capacitors are 1.33 times slower than nominal, so the loop's coefficients are 0.68 of their targets and the noise transfer function is weak. The model studies below were run on the nominal ss_hot and ss_cold parameters of the bench at commit 8891f81 (66.30 and 69.60 dB clean there, within the scatter of the figures above), without noise. Single runs scatter by about 0.5 dB.
 
 | Change | ss_hot | ss_cold |
 |---|---|---|
@@ -104,7 +106,7 @@ At ss_hot the resistors and capacitors are 1.33 times slower than nominal, and t
 
 The resonator is a cross-coupled resistor pair in a scratch copy of the model (`i1 -= v2/Rres`), with no spread capacitance. At 2.2 MOhm it also gives 70.92 dB at tt and 72.68 dB at ff_hot clean, and with the nominal runs' noise 67.29, 69.42, 67.80 and 69.43 dB at ss_hot, ss_cold, tt and ff_hot.
 
-None of the coefficient changes lifts ss_hot, so the present sizes sit at the best point we found for the two RC extremes. An in-band NTF zero does, but it needs the distributed resistor model, damping, overload reset and recovery bench that the design review asks for, and it is not built. A quieter fp_ota1 was tried on the circuit and missed INT1's phase margin (`doc/failures/fp_ota1-front-end-noise.md`). The ss_hot margin therefore stays listed in `signoff/pending` with its figures (`doc/failures/loop-ss_hot-margin.md`).
+None of the coefficient changes lifts ss_hot, and the resonator does. It is now built as `fp_resonator` (2.2 MOhm of res_xhigh_po in eight segments a side, `doc/resonator.md`), and with it the capacitors moved from RC 0.9 to 0.95, which a sweep on the fitted block values chose to keep the fast, cold crossing with low R and C above 67 dB. The results above are that design.
 
 ## Runs beyond the sign-off
 

@@ -37,4 +37,11 @@ The figures of the built loop are in `doc/model.md`.
 
 With the input beyond full scale the one-bit loop cannot balance INT1, and both integrators run to their rails. `benches/overload.sp` drives +1.2 of full scale for 2.5 us, from 0.5 us after EN, then returns to +0.5, and counts the ones in 128 bits during the overload and from 250 ns, 500 ns, 1 us and 1.5 us after it. `make overload CORNER=C` runs it. No row reads it.
 
-No overload reset is built, because the resonator decays by itself with the loop open.
+| Corner | Ones, 128 bits in overload | From 250 ns after | From 500 ns | From 1 us | From 1.5 us | INT1, INT2 peak in overload |
+|---|---|---|---|---|---|---|
+| ss_hot | 128 | 93 | 96 | 96 | 95 | 1.03 V, 1.58 V |
+| ss_cold | 128 | 96 | 96 | 96 | 95 | 1.20 V, 1.60 V |
+
+Both are `make overload` at commit d6d7b9f, whole circuit with the schematic core. The peaks are the deck's `int1_max` and `int2_max`, over the overload and the 1.5 us after it. A count of 96 is the loop's +0.5 of full scale. Within 250 ns of the input's return (32 bits) both corners count 93 to 96 ones, and 1 us after it INT1 and INT2 swing as they do before the overload (within ±0.5 V). The bit pattern at ss_cold after the overload has the same groups of eight or nine ones that the wake bench shows there without one.
+
+No overload reset is built, because the resonator decays by itself with the loop open and the loop recovers within 250 ns at both slow corners.
