@@ -42,6 +42,6 @@ With the input beyond full scale the one-bit loop cannot balance INT1, and both 
 | ss_hot | 128 | 93 | 96 | 96 | 95 | 1.03 V, 1.58 V |
 | ss_cold | 128 | 96 | 96 | 96 | 95 | 1.20 V, 1.60 V |
 
-Both are `make overload` at commit d6d7b9f, whole circuit with the schematic core. The peaks are the deck's `int1_max` and `int2_max`, over the overload and the 1.5 us after it. A count of 96 is the loop's +0.5 of full scale. Within 250 ns of the input's return (32 bits) both corners count 93 to 96 ones, and 1 us after it INT1 and INT2 swing as they do before the overload (within ±0.5 V). The bit pattern at ss_cold after the overload has the same groups of eight or nine ones that the wake bench shows there without one.
+Both are `make overload` at commit d6d7b9f, whole circuit with the extracted core (fingers merged). The peaks are the deck's `int1_max` and `int2_max`, over the overload and the 1.5 us after it. A count of 96 is the loop's +0.5 of full scale. Within 250 ns of the input's return (32 bits) both corners count 93 to 96 ones, and 1 us after it INT1 and INT2 swing as they do before the overload (within ±0.5 V). The bit pattern at ss_cold after the overload has the same groups of eight or nine ones that the wake bench shows there without one.
 
 No overload reset is built, because the resonator decays by itself with the loop open and the loop recovers within 250 ns at both slow corners.
