@@ -267,13 +267,18 @@ part will cover it.
      - Block candidates measured (``make distortion``, ``doc/distortion.md``): the largest,
        INT1's virtual-ground error on the window edges, gives -72.6 dBc at ss_cold and -89.3 dBc
        at ss_hot. The model without a distortion term shows HD3 and HD5 at -67.2 and -68.7 dBc at
-       ss_hot on the sine record, so the loop's dynamics at high RC make most of them. Not fixed.
-     - ``make distortion``, ``make model-sine``; ``loop-harmonics`` in ``signoff/pending``
+       ss_hot on the sine record, so the loop's dynamics at high RC make most of them. The
+       resonator (R5-1 to R5-5) brings the model's to -74.1 and -72.2 dBc. On the transistors
+       (extracted core, reltol 3e-4, commit b2f7c4b) ss_hot's fifth stands at -64.9 dBc and
+       ss_cold's third at -67.9 dBc, and tt and ff_hot are at -77 dBc or less. One design attempt.
+     - ``make distortion``, ``make sine`` (``doc/sine.md``); ``loop-harmonics`` in
+       ``signoff/pending``
    * - R4-5
      - The sine's SNDR moves with the simulator's tolerance well past where a count does.
      - major
      - The sine deck runs at reltol 3e-4, and ``make sine-fine`` runs the same tone at 1e-4.
-       The extracted core has run at 3e-4 at every corner; no run at 1e-4 has been made yet.
+       The extracted core has run at 3e-4 at every corner, at commits 8c65741 and b2f7c4b; no run
+       at 1e-4 has finished yet.
      - ``make sine``; ``sine-after-fix`` in ``signoff/pending``
    * - R4-6
      - With EN low about 199 nA flows from the input source through Rin, the reset gates and
@@ -347,9 +352,9 @@ part will cover it.
      - blocker
      - The charge bench (``make charge``, ``doc/charge.md``) finds the drawn core's terms linear
        in the bits: each window gives 3.7% less of its bit to INT1 and the next window 2.5% more,
-       which the loop shapes; path-to-path terms differ by at most 0.017%. The extracted core's
-       sine at ss_hot gives 59.80 dB at 3e-4 (commit 8c65741); the schematic core has not run at
-       this commit. No mend yet.
+       which the loop shapes; path-to-path terms differ by at most 0.017%. At commit b2f7c4b,
+       reltol 3e-4, the extracted core's sine at ss_hot gives 62.73 dB against the schematic
+       core's 64.87 dB, a loss of 2.14 dB (6.4 dB before the resonator). No mend of the drawing yet.
      - ``make charge``; ``drawn-core-ss_hot`` in ``signoff/pending``
    * - R5-1
      - A resonator of 2.2 MOhm in res_high_po carries about 0.37 pF along its length, lags the

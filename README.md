@@ -151,6 +151,7 @@ in the plan's budget. That was the first fp_ota, before INT2's OTA was rebuilt.
 | Same loop, extracted core, commit 1930bbd | 66.11 dB | 57.96 dB | 61.67 dB |
 | Same loop, schematic core, commit 1930bbd, reltol=3e-4 | not run | 62.83 dB | not run |
 | Same loop, extracted core with fingers merged, commit 8c65741, reltol=3e-4 | 69.02 dB | 59.80 dB | 62.64 dB |
+| Resonator, capacitors centred for RC 0.95, extracted core with fingers merged, commit b2f7c4b, reltol=3e-4 | 71.45 dB | 62.73 dB | 62.94 dB |
 
 All are noise-free. All but the last two rows ran at ngspice's default reltol of 1e-3, and the
 last at 3e-4, which the sine deck now sets after the rig. The rig's looser tolerances, which the DC
@@ -163,7 +164,10 @@ limited by the third and fifth harmonics of the tone (-64.3 and -64.2 dBc at ss_
 dBc at ss_cold). The real-number model, which has no distortion term, gives 62.79 dB at ss_hot on
 the same tone and record, with its own third and fifth harmonics at -67.2 and -68.7 dBc, so most of
 the harmonics come from the loop at high RC and not from a nonlinear block (`doc/distortion.md`).
-None of these runs has been repeated at reltol 1e-4 (`make sine-fine`) yet.
+With the resonator (last row) every corner meets its target at reltol 3e-4, and ff_hot gives
+74.68 dB. The harmonics that remain above -72 dBc are ss_hot's fifth (-64.9 dBc) and ss_cold's third
+(-67.9 dBc), and the drawn core costs 2.14 dB at ss_hot against the schematic core's 64.87 dB
+(`doc/sine.md`). None of these runs has been repeated at reltol 1e-4 (`make sine-fine`) yet.
 
 ### Real-number model
 
@@ -189,9 +193,10 @@ The `sndr` row is met at every corner, by 1.69 dB at ss_hot. Every corner and cr
 loop's own clean target of 67 dB, and ss_hot misses the 64 dB target for every sample with noise
 and mismatch by 0.31 dB, so it stays in `signoff/pending` (`doc/failures/loop-ss_hot-margin.md`).
 The stretch row (68 dB) is met at tt and missed elsewhere. Before the resonator (commit e09b572)
-ss_hot gave 65.28 dB clean and 62.14 to 63.66 dB over the samples. `make mismatch` has not run on
-this design; at commit e09b572 it scored 26 of 30 draws at ss_hot from 60.74 to 64.43 dB, three of
-them under 62 dB, and 10 of 10 at ss_cold from 63.88 to 66.65 dB. One run of the bench took about
+ss_hot gave 65.28 dB clean and 62.14 to 63.66 dB over the samples. `make mismatch` on this design
+scored 28 of 30 draws at ss_hot from 62.59 to 66.58 dB (mean 64.66 dB, none under 62 dB, six under
+64 dB) and 10 of 10 at ss_cold from 63.94 to 67.27 dB; at commit e09b572 ss_hot had given 60.74 to
+64.43 dB over 26 scored draws, three of them under 62 dB. One run of the bench took about
 90 s of CPU at commit e8c29ad; its phases deck now runs at reltol 3e-4, which cut that deck by
 about 38% (`doc/cost.md`).
 

@@ -110,7 +110,7 @@ None of the coefficient changes lifts ss_hot, and the resonator does. It is now 
 
 ## Runs beyond the sign-off
 
-`make model-corners` runs the bench at the two cold crossings of `crossings/crossings.toml` (fast transistors with low R and C, slow transistors with high R and C, both at -40 C and 1.62 V), and `make mismatch` runs mismatch draws at ss_hot and ss_cold. The crossings are in the results table above. The draws were run at commit e09b572 (model on schematic block runs, each draw with its own noise seed), ten at ss_cold and thirty at ss_hot.
+`make model-corners` runs the bench at the two cold crossings of `crossings/crossings.toml` (fast transistors with low R and C, slow transistors with high R and C, both at -40 C and 1.62 V), and `make mismatch` runs mismatch draws at ss_hot and ss_cold. The crossings are in the results table above. The draws were run at commit e09b572 (model on schematic block runs, each draw with its own noise seed), ten at ss_cold and thirty at ss_hot. At commit b2f7c4b, with the resonator, thirty draws at ss_hot scored 28, from 62.59 to 66.58 dB with a mean of 64.66 dB (six under 64 dB, none under 62 dB), and ten at ss_cold scored 10, from 63.94 to 67.27 dB with a mean of 65.52 dB. Of the two ss_hot draws without a figure, draw 16's loop deck printed no OTA gains, and draw 9's log was emptied by the next corner's run before it was read.
 
 | Corner | Draws scored | SNDR | Mean, sigma | Under 62 dB | Under 64 dB |
 |---|---|---|---|---|---|

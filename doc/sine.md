@@ -49,6 +49,24 @@ tt and ss_cold meet their targets of 64 and 62 dB, and ss_hot misses its 62 dB b
 
 The model stands within the aim of 2 dB at ff_hot only. Note that the model has no distortion term, and still shows third and fifth harmonics at ss_hot within 3 to 5 dB of the transistors' (`doc/distortion.md`). The transistor figures are at reltol 3e-4, which read 1 to 1.5 dB low on the schematic core at ss_hot (R4-5), and none has been repeated at 1e-4 yet.
 
+## With the resonator at reltol 3e-4
+
+The resonator (`doc/resonator.md`) and the capacitors centred for RC 0.95 are the first design attempt against the harmonics. Each row is one `make sine CORNER=name` at commit b2f7c4b, extracted core with fingers merged, noise-free, reltol 3e-4, and the schematic-core row is the same bench with `--schematic`. The five ran side by side with two overload runs and the model bench's mismatch draws on the 8-core machine, each taking about 100 minutes of one core. The model column is `scripts/model.py` on each corner's nominal block values from the model bench at the same commit (`--samples 0`, noise set to zero), on the same tone and 2048-bit record.
+
+| Corner | Transistors | HD3 | HD5 | Model | Transistors less model | Model HD3, HD5 |
+|---|---|---|---|---|---|---|
+| tt | 71.45 dB | -77.2 dBc | -80.3 dBc | 71.19 dB | +0.26 dB | -87.1, -74.2 dBc |
+| ss_hot | 62.73 dB | -72.4 dBc | -64.9 dBc | 67.65 dB | -4.92 dB | -74.1, -72.2 dBc |
+| ss_cold | 62.94 dB | -67.9 dBc | -73.7 dBc | 69.33 dB | -6.39 dB | -75.3, -75.5 dBc |
+| ff_hot | 74.68 dB | -84.2 dBc | -83.0 dBc | 73.31 dB | +1.37 dB | -79.7, -82.8 dBc |
+| ss_hot, schematic core | 64.87 dB | -75.6 dBc | -68.3 dBc | | | |
+
+Against commit 8c65741 every corner gains: tt by 2.4 dB, ss_hot by 2.9 dB, ss_cold by 0.3 dB and ff_hot by 7.5 dB. tt, ss_hot and ss_cold meet their targets of 64, 62 and 62 dB at this tolerance. The loop's own harmonics, which set ss_hot before, have fallen on the model to -74 and -72 dBc there, and tt and ff_hot are within 1.4 dB of the model. Two corners still miss the -72 dBc aim on the transistors: ss_hot's fifth harmonic (-64.9 dBc) and ss_cold's third (-67.9 dBc), 7 to 9 dB above the model's. Those are the terms the model lacks (block distortion, the drawn core's charge per window and the simulator's tolerance), and they set the 4.9 and 6.4 dB between model and transistors at the two slow corners.
+
+The drawn core costs 2.14 dB at ss_hot against the schematic core at the same tolerance and commit (62.73 against 64.87 dB), down from 6.4 dB before, but still outside 1 dB. Most of it is the fifth harmonic (-64.9 against -68.3 dBc).
+
+No run at reltol 1e-4 has finished on this design. One was started at ss_hot and stopped after 11 minutes of CPU, because at about three times the CPU of a 3e-4 run it could not end within the session beside the other runs.
+
 ## Behavioural loop
 
 `scripts/loopcalc.py` simulates the loop with the components' loop values, each integrator behind a first-order lag, and the comparator clock lead. It has no noise and no mismatch. The figures below are its output for the commands shown, with INT1's lag at 2.5 ns throughout.
