@@ -56,6 +56,10 @@ Vh2n H2N H2NO 15m
 Lh2p H2PO G2P 1
 Lh2n H2NO G2N 1
 
+* The chokes leave INT2's common mode free in the operating point, and at some
+* mismatch samples Newton settles it near 0.77 V, which the loop never visits.
+.nodeset v(O2P)=0.585 v(O2N)=0.615 v(O1P)=0.6 v(O1N)=0.6
+
 * FEEDBACK PATHS
 * Path 0 is steered straight, paths 1 to 3 are parked, as in a window of path 0.
 Vwon wonsrc 0 {vdd}

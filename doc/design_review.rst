@@ -6,7 +6,7 @@ the plan. Each finding below was worked as a concrete case and fixed in the plan
 the first circuit was drawn. A second reading of the plan added cases R2-1 to R2-4, a
 reading of the first circuit's netlists and benches added R3-1 to R3-9, and a reading of
 the landed design with its model, drawn core and benches added R4-1 to R4-15, and a reading
-of the in-band NTF zero added R5-1 to R5-5. The last column
+of the in-band NTF zero added R5-1 to R5-6. The last column
 names the bench or run that covers the finding, or says that it has not run yet and which
 part will cover it.
 
@@ -328,9 +328,10 @@ part will cover it.
      - A resonator resistor for an in-band NTF zero was sized for the wrong capacitors and
        its spread capacitance can make it grow in overload.
      - major
-     - ``fp_resonator`` is 2.2 MOhm of res_xhigh_po in eight segments a side, sized for the
-       built C1 and C2. Its lag at 600 kHz is 0.53 to 1.05 deg, and the OTAs' finite gain and Rz
-       damp it to a Q of 4.0 to 4.6 with the loop open (``doc/resonator.md``). Rows R5-1 to R5-5.
+     - ``fp_resonator`` is 2.2 MOhm of res_high_po, 0.35 um wide, in eight segments a side,
+       sized for the built C1 and C2. Its lag at 600 kHz is 4.0 to 8.5 deg, and the OTAs' finite
+       gain and Rz keep it damped with the loop open, at an estimated Q of 5.9 to 8.0
+       (``doc/resonator.md``). Rows R5-1 to R5-6.
      - model bench (``rres_lag_deg`` in ``model_loop.log``); ``make overload``
    * - R4-13
      - The kit gives about 0.07% a path for the Rdac1 legs, and 0.03% needs six times the
@@ -360,23 +361,27 @@ part will cover it.
      - A resonator of 2.2 MOhm in res_high_po carries about 0.37 pF along its length, lags the
        zero by tens of degrees and turns the open-loop resonator's damping negative.
      - major
-     - res_xhigh_po at 0.35 um needs a sixth of the squares, and eight segments carry the kit's
-       own spread capacitance. The lag at 600 kHz is 0.76 deg at tt and 1.05 deg at ss_hot, about
-       2e4 /s of negative damping against 3e5 to 6e5 /s of damping from the OTAs' gain and Rz.
+     - The resistor is at the narrowest width, about 80 fF a side, and eight segments carry the
+       kit's own spread capacitance. The lag at 600 kHz is 6.0 deg at tt and 8.5 deg at ss_hot,
+       1.4e5 to 2e5 /s of negative damping against 3e5 to 6e5 /s of damping from the OTAs' gain
+       and Rz. res_xhigh_po, with a sixth of the capacitance, was tried first and left
+       (R5-6).
      - model bench (``rres_lag_deg``), ``doc/resonator.md``
    * - R5-2
      - Beyond full scale both integrators run to their rails, and the resonator could hold an
        oscillation after the input returns.
      - major
-     - With the comparators held, the two integrators and the resonator decay with a Q of 4.0 to
-       4.6 (1.7 to 3.3 us), from the model's equations and the bench's block values. No overload
-       reset is built. A whole-circuit run at +1.2 of full scale for 2.5 us counts the ones after
-       the input returns to +0.5.
+     - With the comparators held, the two integrators and the resonator decay with an estimated
+       Q of 5.9 to 8.0 (2.6 to 5.9 us), from the model's equations, the bench's block values and
+       the lag. No overload reset is built. A whole-circuit run at +1.2 of full scale for 2.5 us
+       counted 93 to 96 ones of 128 from 250 ns after the input returned to +0.5, at ss_hot and
+       ss_cold, with the xhigh_po resonator (commit d6d7b9f); not repeated with high_po.
      - ``make overload`` (``benches/overload.sp``) at ss_hot and ss_cold
    * - R5-3
-     - xhigh_po does not follow high_po over the corners, so the zero could leave the band.
+     - The resonator's value moves with its corner and temperature, so the zero could leave
+       the band.
      - minor
-     - In the kit's corners Rres/Rin stays at 104 to 113 against 110 at tt. The model bench takes
+     - In the kit's corners Rres/Rin stays at 107 to 114 against 110 at tt. The model bench takes
        each corner's Rres from its own instance, and a model sweep over 1.8 to 2.7 MOhm moves the
        figures by about as much as a change of tone phase does.
      - model bench (``rres_kohm``)
@@ -396,3 +401,11 @@ part will cover it.
      - The fault's patch follows the new C2. Without Rz the model gives 50.0 dB at ss_cold and
        54.8 dB at ff_hot on the nominal block values, so the ``sndr`` row still fails.
      - ``[[fault]]`` ``int2_rz_dropped``
+   * - R5-6
+     - The kit's xhigh_po body is a behavioural resistor whose square overflows in Newton's
+       first steps, and 13 of 32 whole-circuit DC runs printed the error in the clean-clone run
+       of commit fe2fa94.
+     - blocker
+     - The resonator is res_high_po (commit f9a323c). The failing decks rerun with it printed no
+       overflow (``doc/failures/resonator-xhigh_po-overflow.md``).
+     - ``density_error``, ``testmode_count`` in the sign-off

@@ -151,7 +151,7 @@ in the plan's budget. That was the first fp_ota, before INT2's OTA was rebuilt.
 | Same loop, extracted core, commit 1930bbd | 66.11 dB | 57.96 dB | 61.67 dB |
 | Same loop, schematic core, commit 1930bbd, reltol=3e-4 | not run | 62.83 dB | not run |
 | Same loop, extracted core with fingers merged, commit 8c65741, reltol=3e-4 | 69.02 dB | 59.80 dB | 62.64 dB |
-| Resonator, capacitors centred for RC 0.95, extracted core with fingers merged, commit b2f7c4b, reltol=3e-4 | 71.45 dB | 62.73 dB | 62.94 dB |
+| Resonator (xhigh_po), capacitors centred for RC 0.95, extracted core with fingers merged, commit b2f7c4b, reltol=3e-4 | 71.45 dB | 62.73 dB | 62.94 dB |
 
 All are noise-free. All but the last two rows ran at ngspice's default reltol of 1e-3, and the
 last at 3e-4, which the sine deck now sets after the rig. The rig's looser tolerances, which the DC
@@ -178,7 +178,7 @@ run with its real loads, each OTA's gain, each path's legs, R2, the front end's 
 `.noise` (an estimate), each window's width, gap and lead, and each comparator's offset, delay and
 regeneration time. It then scores a -6 dBFS, 101.5625 kHz tone over 1 MHz on 2^15 bits.
 `doc/model.md` gives the equations, the bench and the figures. At branch commit b2f7c4b, with the
-resonator and the capacitors centred for RC 0.95 (model, schematic block runs, `signoff sim`):
+first (xhigh_po) resonator and the capacitors centred for RC 0.95 (model, schematic block runs, `signoff sim`):
 
 | Corner | Clean | Nominal with noise | Three samples with noise and mismatch |
 |---|---|---|---|
@@ -255,7 +255,7 @@ allows, and stand in `signoff/pending`. A run of commit 984995e beside two sine 
   nominal: Rin = Rdac1 = 20 kOhm, C1 = 1.836 pF, R2 = 32.7 kOhm, C2 = 0.528 pF in series with
   Rz = 9.2 kOhm, Rdac2 = 76.5 kOhm. The lowest RC (0.73, ss_cold) is closest to instability with
   the OTAs' lag, and the highest (1.33, ss_hot) has the weakest noise shaping.
-- fp_resonator, 2.2 MOhm of res_xhigh_po from each of INT2's outputs to INT1's opposite virtual
+- fp_resonator, 2.2 MOhm of res_high_po from each of INT2's outputs to INT1's opposite virtual
   ground, puts an NTF zero in the band (420 to 730 kHz over the corners) and holds the noise
   shaping at high RC. It lifted ss_hot on the model from 65.28 to 67.92 dB clean and moved the
   sine's third and fifth harmonics there from -67.2 and -68.7 dBc to -74.1 and -72.2 dBc on the

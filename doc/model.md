@@ -8,7 +8,7 @@ The model steps the differential loop at T/32 with forward Euler. All quantities
 
 - INT1 integrates `i1 = (vin - vx1)/Rin - s (b vref + vx1)/Rdac1[k]` on C1, where `vx1 = v1/A1` is the virtual ground that the OTA's finite gain leaves, b is the fed-back bit (+1 or -1), k the path whose window is open and s the share of the step in which the window conducts.
 - INT1's output is `u1 = (vc1 + Rs1 i1)/(1 + 1/A1)` through a first-order lag tau1. Rs1 is the series term that an integrator with a finite-gm OTA shows in its step response (about -1/gm, so negative).
-- The resonator adds `-(v2 + vx1)/Rres` to i1, the current of INT2's output into INT1's virtual ground with the legs' sign. `rres_kohm 0` leaves it out. The resonator's lag from its spread capacitance (0.5 to 1.1 deg at 600 kHz, printed by the bench) is left out.
+- The resonator adds `-(v2 + vx1)/Rres` to i1, the current of INT2's output into INT1's virtual ground with the legs' sign. `rres_kohm 0` leaves it out. The resonator's lag from its spread capacitance (4 to 8.5 deg at 600 kHz, printed by the bench) is left out.
 - INT2 integrates `i2 = (v1 - vx2)/R2 - s (b vref + vx2)/Rdac2[k]` on C2. Its output is `u2 = (vc2 + Rz iz)/(1 + 1/A2)` through a lag tau2, where iz is i2 through a lag tauz, the Rz Cz corner of the series zero.
 - Window k conducts in the master periods n with n mod 4 = k, from the start of the period to `T - gap + width[k]`.
 - Comparator k samples v2 a lead[k] before window k opens. Its decision takes `delay[k] + regen[k] ln(1 mV/|v2 - offset[k]|)`. A decision that is not ready when its window opens is lost, because the StrongARM resets then, so the NOR latch keeps feeding the path's previous bit, DOUT carries that bit, and the model counts it in `late_decisions`.
@@ -57,7 +57,7 @@ Notes on the bench:
 
 ## Results
 
-All figures below are the model on schematic block runs, from `signoff sim signoff/fourpath.toml model` at branch commit b2f7c4b, with the resonator and the capacitors centred for RC 0.95 (three mismatch samples, and `--samples 0` for the nominal run). The clean figure is the nominal run's parameters with `noise_nv 0`, run through `scripts/model.py`.
+All figures below are the model on schematic block runs, from `signoff sim signoff/fourpath.toml model` at branch commit b2f7c4b, with the first (xhigh_po) resonator and the capacitors centred for RC 0.95 (three mismatch samples, and `--samples 0` for the nominal run). The clean figure is the nominal run's parameters with `noise_nv 0`, run through `scripts/model.py`.
 
 | Corner | RC | Noise (nV/rtHz, estimate) | Clean | Nominal with noise | Three samples with noise and mismatch |
 |---|---|---|---|---|---|
@@ -106,7 +106,7 @@ The studies in this section predate the resonator and ran on the capacitors cent
 
 The resonator is a cross-coupled resistor pair in a scratch copy of the model (`i1 -= v2/Rres`), with no spread capacitance. At 2.2 MOhm it also gives 70.92 dB at tt and 72.68 dB at ff_hot clean, and with the nominal runs' noise 67.29, 69.42, 67.80 and 69.43 dB at ss_hot, ss_cold, tt and ff_hot.
 
-None of the coefficient changes lifts ss_hot, and the resonator does. It is now built as `fp_resonator` (2.2 MOhm of res_xhigh_po in eight segments a side, `doc/resonator.md`), and with it the capacitors moved from RC 0.9 to 0.95, which a sweep on the fitted block values chose to keep the fast, cold crossing with low R and C above 67 dB. The results above are that design.
+None of the coefficient changes lifts ss_hot, and the resonator does. It is now built as `fp_resonator` (2.2 MOhm in eight segments a side, `doc/resonator.md`), and with it the capacitors moved from RC 0.9 to 0.95, which a sweep on the fitted block values chose to keep the fast, cold crossing with low R and C above 67 dB. The results above are that design.
 
 ## Runs beyond the sign-off
 

@@ -51,7 +51,7 @@ The model stands within the aim of 2 dB at ff_hot only. Note that the model has 
 
 ## With the resonator at reltol 3e-4
 
-The resonator (`doc/resonator.md`) and the capacitors centred for RC 0.95 are the first design attempt against the harmonics. Each row is one `make sine CORNER=name` at commit b2f7c4b, extracted core with fingers merged, noise-free, reltol 3e-4, and the schematic-core row is the same bench with `--schematic`. The five ran side by side with two overload runs and the model bench's mismatch draws on the 8-core machine, each taking about 100 minutes of one core. The model column is `scripts/model.py` on each corner's nominal block values from the model bench at the same commit (`--samples 0`, noise set to zero), on the same tone and 2048-bit record.
+The resonator (`doc/resonator.md`) and the capacitors centred for RC 0.95 are the first design attempt against the harmonics. These runs had the first resonator, of res_xhigh_po; the present one is res_high_po with more lag (`doc/failures/resonator-xhigh_po-overflow.md`), and the sines have not been repeated with it. Each row is one `make sine CORNER=name` at commit b2f7c4b, extracted core with fingers merged, noise-free, reltol 3e-4, and the schematic-core row is the same bench with `--schematic`. The five ran side by side with two overload runs and the model bench's mismatch draws on the 8-core machine, each taking about 100 minutes of one core. The model column is `scripts/model.py` on each corner's nominal block values from the model bench at the same commit (`--samples 0`, noise set to zero), on the same tone and 2048-bit record.
 
 | Corner | Transistors | HD3 | HD5 | Model | Transistors less model | Model HD3, HD5 |
 |---|---|---|---|---|---|---|
