@@ -248,6 +248,11 @@ fault, ran alone on the present 8-core machine and took 12,031 s of CPU (200.5 c
 signoff/fourpath.toml, where every row but `model_agreement` (not built) was met and all three
 planted faults were caught. The 200.5 core-minutes are 0.5 above the 200 that a 2-core machine
 allows, and stand in `signoff/pending`. A run of commit 984995e beside two sine runs took 208.8.
+The clean-clone run of commit f9a323c (resonator in res_high_po), alone on the machine, took
+11,503 s of CPU (191.7 core-minutes) and 34 minutes of wall time. It failed on one model bench
+sample (a false operating point of the loop deck, `doc/failures/model-loop-false-operating-point.md`),
+which also left the Rz fault unjudged; every other row was met. The first resonator, of xhigh_po,
+had taken 211.1 core-minutes at commit fe2fa94.
 
 ## Design notes
 

@@ -120,6 +120,8 @@ The clean-clone `.ci/run` of commit e8c29ad ran every whole-circuit bench at eve
 
 The clean-clone `.ci/run` of commit 0a2c41b, with the phases deck at reltol 3e-4, passed (SIGNOFF OPEN, every row but the pending ones met) but ran beside nine other simulations on the same eight cores, with the load average at 15 to 19. It took 16,310 s of CPU (271.8 core-minutes) and 78.5 minutes of wall time. The CPU time of the same work grows on a loaded machine, so this run does not measure the budget, and it is recorded only as a green run.
 
+The clean-clone run of commit fe2fa94 (xhigh_po resonator), alone, took 12,664 s of CPU (211.1 core-minutes) and failed on the resonator's overflow (`doc/failures/resonator-xhigh_po-overflow.md`). Its behavioural body costs about 10 core-minutes over the sign-off's whole-circuit runs. The run of commit f9a323c, with the resonator in res_high_po, alone, took 11,503 s of CPU (191.7 core-minutes) and 34 minutes of wall time, and failed only on one model bench sample's false operating point (`doc/failures/model-loop-false-operating-point.md`).
+
 ## Fidelity
 
 The loose settings are not free for every figure. Their Newton and truncation errors leave a little charge in the integrating capacitors at every step, which the loop sees as a white input that it does not shape. A DC count averages it out, but a sine's in-band spectrum does not: at commit 1930bbd the sine bench gave 50.56 dB at tt with these settings against 66.11 dB with the defaults (extracted core), and 44.40 dB against 57.96 dB at ss_hot. The sine deck therefore sets the defaults again, and runs outside the sign-off (`doc/failures/whole-circuit-tolerance-floor.md`, which also holds the runs of reltol and trtol in between). The density bench at -0.5 of full scale gave the same 50 ones at ss_cold with both settings, and 48 against 49 ones at ss_hot.
