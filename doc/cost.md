@@ -120,7 +120,7 @@ The clean-clone `.ci/run` of commit e8c29ad ran every whole-circuit bench at eve
 
 The clean-clone `.ci/run` of commit 0a2c41b, with the phases deck at reltol 3e-4, passed (SIGNOFF OPEN, every row but the pending ones met) but ran beside nine other simulations on the same eight cores, with the load average at 15 to 19. It took 16,310 s of CPU (271.8 core-minutes) and 78.5 minutes of wall time. The CPU time of the same work grows on a loaded machine, so this run does not measure the budget, and it is recorded only as a green run.
 
-The clean-clone run of commit fe2fa94 (xhigh_po resonator), alone, took 12,664 s of CPU (211.1 core-minutes) and failed on the resonator's overflow (`doc/failures/resonator-xhigh_po-overflow.md`). Its behavioural body costs about 10 core-minutes over the sign-off's whole-circuit runs. The run of commit f9a323c, with the resonator in res_high_po, alone, took 11,503 s of CPU (191.7 core-minutes) and 34 minutes of wall time, and failed only on one model bench sample's false operating point (`doc/failures/model-loop-false-operating-point.md`).
+The clean-clone run of commit fe2fa94 (xhigh_po resonator), alone, took 12,664 s of CPU (211.1 core-minutes) and failed on the resonator's overflow (`doc/failures/resonator-xhigh_po-overflow.md`). The 19.4 core-minutes between this run and the next come from the xhigh_po behavioural body in every whole-circuit run, the only change between them that the runs simulate. The run of commit f9a323c, with the resonator in res_high_po, alone, took 11,503 s of CPU (191.7 core-minutes) and 34 minutes of wall time, and failed only on one model bench sample's false operating point (`doc/failures/model-loop-false-operating-point.md`).
 
 ## Fidelity
 
