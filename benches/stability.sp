@@ -1,5 +1,5 @@
 * integrator loop stability
-.include ../cells/fp_core.spice
+.include ../cells/fp_resonator.spice
 .include ../cells/fp_int1.spice
 .include ../cells/fp_int2.spice
 .include ../cells/fp_ota.spice
@@ -18,6 +18,10 @@
 * through a 1 GH choke at VCM plus half the output difference. This closes the
 * differential loop at DC only, leaves the common mode free as in the modulator, and is
 * open from 100 Hz up.
+* fp_resonator closes a loop through both integrators, so its in-band zero notches
+* INT1's loop gain near 800 kHz. The phase turns by half a turn within a few points
+* there, and cph can end a whole turn off at the crossover, so every margin is
+* brought into -180 to 180 degrees.
 
 * SUPPLY, CONTROLS AND REFERENCES
 * VCM comes from fp_refdiv, so the common-mode loops see its 5 kOhm and 2 pF.
@@ -62,66 +66,79 @@ Idn2 GN2 0 dc 0 ac 0
 Vc2 CMI2 CMO2 dc 0 ac 0
 Ic2 0 CMI2 dc 0 ac 0
 
-* FEEDBACK PATHS
-* Path 0 is steered straight and paths 1 to 3 are parked, so each virtual ground
-* carries one path's legs and the off gates of all four slices.
+* DRAWN CORE, LEGS AND RESONATOR
+* Wired as in fp_top: the extracted core on both virtual-ground pairs and on INT2's
+* outputs, the four sets of legs, and fp_resonator from INT2's outputs to INT1's
+* opposite virtual grounds. Every comparator clock is low, as between two
+* decisions, window 0 is open and the other three are parked.
+Xres 0 VGP1 VGN1 OUTP2 OUTN2 fp_resonator
+Xdac0 0 VREFP VREFN L1P0 L1N0 L2P0 L2N0 fp_dacres
+Xdac1 0 VREFP VREFN L1P1 L1N1 L2P1 L2N1 fp_dacres
+Xdac2 0 VREFP VREFN L1P2 L1N2 L2P2 L2N2 fp_dacres
+Xdac3 0 VREFP VREFN L1P3 L1N3 L2P3 L2N3 fp_dacres
+Xcore VDD 0 EN VCM OUTP2 OUTN2 VGP1 VGN1 VGP2 VGN2 CK0 CK1 CK2 CK3 W0 W1 W2 W3 D0 D1 D2 D3
++ L1P0 L1N0 L2P0 L2N0 L1P1 L1N1 L2P1 L2N1 L1P2 L1N2 L2P2 L2N2 L1P3 L1N3 L2P3 L2N3 fp_core
+
 Vwon WONS 0 {vdd}
 Rwon WONS W0 50
-Vwoff WOFFS 0 0
-Rwoff WOFFS WOFF 50
-Vbitlow BITLOW 0 0
-Vbithigh BITHIGH 0 {vdd}
-Xsw0 VDD 0 EN W0 BITLOW BITHIGH VCM L1P0 L1N0 L2P0 L2N0 VGP1 VGN1 VGP2 VGN2 fp_fbswitch
-* inner wire estimates of the slices, by hierarchical name
-XWsw0 0 Xsw0.straightn Xsw0.crossn Xsw0.parkn Xsw0.straightp Xsw0.crossp Xsw0.parkp fp_fbswitch_wires
-Xdac0 0 VREFP VREFN L1P0 L1N0 L2P0 L2N0 fp_dacres
-Xsw1 VDD 0 EN WOFF BITLOW BITHIGH VCM L1P1 L1N1 L2P1 L2N1 VGP1 VGN1 VGP2 VGN2 fp_fbswitch
-XWsw1 0 Xsw1.straightn Xsw1.crossn Xsw1.parkn Xsw1.straightp Xsw1.crossp Xsw1.parkp fp_fbswitch_wires
-Xdac1 0 VREFP VREFN L1P1 L1N1 L2P1 L2N1 fp_dacres
-Xsw2 VDD 0 EN WOFF BITLOW BITHIGH VCM L1P2 L1N2 L2P2 L2N2 VGP1 VGN1 VGP2 VGN2 fp_fbswitch
-XWsw2 0 Xsw2.straightn Xsw2.crossn Xsw2.parkn Xsw2.straightp Xsw2.crossp Xsw2.parkp fp_fbswitch_wires
-Xdac2 0 VREFP VREFN L1P2 L1N2 L2P2 L2N2 fp_dacres
-Xsw3 VDD 0 EN WOFF BITLOW BITHIGH VCM L1P3 L1N3 L2P3 L2N3 VGP1 VGN1 VGP2 VGN2 fp_fbswitch
-XWsw3 0 Xsw3.straightn Xsw3.crossn Xsw3.parkn Xsw3.straightp Xsw3.crossp Xsw3.parkp fp_fbswitch_wires
-Xdac3 0 VREFP VREFN L1P3 L1N3 L2P3 L2N3 fp_dacres
-CWW0 W0 0 15f  ; fp_top wire estimate
-CWWOFF WOFF 0 45f
+Vlow LOWS 0 0
+Rw1 LOWS W1 50
+Rw2 LOWS W2 50
+Rw3 LOWS W3 50
+Rck0 LOWS CK0 50
+Rck1 LOWS CK1 50
+Rck2 LOWS CK2 50
+Rck3 LOWS CK3 50
 
-* COMPARATOR INPUTS
-* One comparator is held in evaluation and three in reset, as in the modulator where at
-* most one clock of the four is high at a time. Each Q and QB carries about 20 fF.
-Vckh CKH 0 {vdd}
-Vckl CKL 0 0
-Rck0 CKH CK0 50
-Rck1 CKL CK1 50
-Xcmp0 VDD 0 EN CK0 OUTP2 OUTN2 Q0 QB0 fp_comparator
-XWcmp0 0 Xcmp0.reset Xcmp0.tail Xcmp0.xp Xcmp0.xn Xcmp0.outp Xcmp0.outn fp_comparator_wires
-Xcmp1 VDD 0 EN CK1 OUTP2 OUTN2 Q1 QB1 fp_comparator
-XWcmp1 0 Xcmp1.reset Xcmp1.tail Xcmp1.xp Xcmp1.xn Xcmp1.outp Xcmp1.outn fp_comparator_wires
-Xcmp2 VDD 0 EN CK1 OUTP2 OUTN2 Q2 QB2 fp_comparator
-XWcmp2 0 Xcmp2.reset Xcmp2.tail Xcmp2.xp Xcmp2.xn Xcmp2.outp Xcmp2.outn fp_comparator_wires
-Xcmp3 VDD 0 EN CK1 OUTP2 OUTN2 Q3 QB3 fp_comparator
-XWcmp3 0 Xcmp3.reset Xcmp3.tail Xcmp3.xp Xcmp3.xn Xcmp3.outp Xcmp3.outn fp_comparator_wires
-CQ0 Q0 0 20f
-CQB0 QB0 0 20f
-CQ1 Q1 0 20f
-CQB1 QB1 0 20f
-CQ2 Q2 0 20f
-CQB2 QB2 0 20f
-CQ3 Q3 0 20f
-CQB3 QB3 0 20f
+* Each SR latch holds Q low, so path 0 is steered straight. The names are those of
+* the extracted core.
+.nodeset v(xcore.xcmp0_held)=0 v(xcore.xcmp0_held_b)={vdd}
+.nodeset v(xcore.xcmp1_held)=0 v(xcore.xcmp1_held_b)={vdd}
+.nodeset v(xcore.xcmp2_held)=0 v(xcore.xcmp2_held_b)={vdd}
+.nodeset v(xcore.xcmp3_held)=0 v(xcore.xcmp3_held_b)={vdd}
 
-* FP_CORE WIRE ESTIMATES
-CWG1P VGP1 0 20f
-CWG1N VGN1 0 20f
-CWG2P VGP2 0 20f
-CWG2N VGN2 0 20f
-CWINP OUTP2 0 12f
-CWINN OUTN2 0 12f
+* LOADS
+* fp_top wire estimates and the output pins
+CWW0 W0 0 15f
+CWW1 W1 0 15f
+CWW2 W2 0 15f
+CWW3 W3 0 15f
+CWK0 CK0 0 15f
+CWK1 CK1 0 15f
+CWK2 CK2 0 15f
+CWK3 CK3 0 15f
+CD0 D0 0 20f
+CD1 D1 0 20f
+CD2 D2 0 20f
+CD3 D3 0 20f
 
 .control
 set num_threads=1
-op
+
+* OPERATING POINT
+* Dynamic gmin stepping keeps the latch nodesets for its first step only. Its default
+* first step of 1 mS on every node flattens the latches to their metastable point,
+* which leaves path 0's gates half on, and whether a smaller first step keeps them
+* decided changes from corner to corner. The first steps below are tried in turn until
+* every Q is low and every QB high. Each ac analysis solves the operating point again
+* with the last of them.
+set decided = 0
+foreach factor 1000 3000 500 300 2000 5000 100
+  if $decided eq 0
+    option gminfactor=$factor
+    op
+    set decided = 1
+    foreach k 0 1 2 3
+      if v(D$k) gt v(VDD)/10 or v(xcore.qb$k) lt 0.9*v(VDD)
+        set decided = 0
+      end
+    end
+  end
+end
+if $decided eq 0
+  echo "error: a comparator latch is undecided at every operating point tried"
+  quit 1
+end
 let vcm1 = v(OUTP1)/2 + v(OUTN1)/2
 let vcm2 = v(OUTP2)/2 + v(OUTN2)/2
 let vos1 = v(OUTP1) - v(OUTN1)
@@ -133,23 +150,28 @@ print vcm vcm1 vcm2 vos1 vos2
 alter @Vdp1[acmag] = 1
 alter @Vdn1[acmag] = 1
 ac dec 20 100 10G
+set vdrive = $curplot
 alter @Vdp1[acmag] = 0
 alter @Vdn1[acmag] = 0
 alter @Idp1[acmag] = 1
 alter @Idn1[acmag] = 1
 ac dec 20 100 10G
+set idrive = $curplot
 alter @Idp1[acmag] = 0
 alter @Idn1[acmag] = 0
-let tv = -(ac1.v(VGP1) - ac1.v(VGN1))/(ac1.v(GP1) - ac1.v(GN1))
-let iy = ac2.i(Vdp1) + ac2.i(Vdn1)
+let tv = -({$vdrive}.v(VGP1) - {$vdrive}.v(VGN1))/({$vdrive}.v(GP1) - {$vdrive}.v(GN1))
+let iy = {$idrive}.i(Vdp1) + {$idrive}.i(Vdn1)
 let ti = iy/(2 - iy)
 let t = (tv*ti - 1)/(tv + ti + 2)
 let ph = 180/pi*cph(t)
 meas ac ugf1 when vm(t)=1 fall=last
 meas ac ph1 find ph at=ugf1
 let pm1_deg = 180 + ph1
-if pm1_deg gt 180
+while pm1_deg gt 180
   let pm1_deg = pm1_deg - 360
+end
+while pm1_deg le -180
+  let pm1_deg = pm1_deg + 360
 end
 let ugf1_mhz = ugf1/1e6
 print pm1_deg ugf1_mhz
@@ -158,26 +180,31 @@ print pm1_deg ugf1_mhz
 alter @Vdp2[acmag] = 1
 alter @Vdn2[acmag] = 1
 ac dec 20 100 10G
+set vdrive = $curplot
 alter @Vdp2[acmag] = 0
 alter @Vdn2[acmag] = 0
 alter @Idp2[acmag] = 1
 alter @Idn2[acmag] = 1
 ac dec 20 100 10G
+set idrive = $curplot
 alter @Idp2[acmag] = 0
 alter @Idn2[acmag] = 0
-let tv = -(ac3.v(VGP2) - ac3.v(VGN2))/(ac3.v(GP2) - ac3.v(GN2))
-let iy = ac4.i(Vdp2) + ac4.i(Vdn2)
+let tv = -({$vdrive}.v(VGP2) - {$vdrive}.v(VGN2))/({$vdrive}.v(GP2) - {$vdrive}.v(GN2))
+let iy = {$idrive}.i(Vdp2) + {$idrive}.i(Vdn2)
 let ti = iy/(2 - iy)
 let t = (tv*ti - 1)/(tv + ti + 2)
 let ph = 180/pi*cph(t)
 meas ac ugf2 when vm(t)=1 fall=last
 meas ac ph2 find ph at=ugf2
 let pm2_deg = 180 + ph2
-if pm2_deg gt 180
+while pm2_deg gt 180
   let pm2_deg = pm2_deg - 360
 end
+while pm2_deg le -180
+  let pm2_deg = pm2_deg + 360
+end
 let ugf2_mhz = ugf2/1e6
-let a = (ac3.v(OUTP2) - ac3.v(OUTN2))/(ac3.v(GP2) - ac3.v(GN2))
+let a = ({$vdrive}.v(OUTP2) - {$vdrive}.v(OUTN2))/({$vdrive}.v(GP2) - {$vdrive}.v(GN2))
 let adb = db(a)
 meas ac gain_db find adb at=100
 print pm2_deg ugf2_mhz gain_db
@@ -185,20 +212,25 @@ print pm2_deg ugf2_mhz gain_db
 * COMMON-MODE LOOP OF INT1
 alter @Vc1[acmag] = 1
 ac dec 20 100 10G
+set vdrive = $curplot
 alter @Vc1[acmag] = 0
 alter @Ic1[acmag] = 1
 ac dec 20 100 10G
+set idrive = $curplot
 alter @Ic1[acmag] = 0
-let tv = -ac5.v(CMO1)/ac5.v(CMI1)
-let iy = ac6.i(Vc1)
+let tv = -{$vdrive}.v(CMO1)/{$vdrive}.v(CMI1)
+let iy = {$idrive}.i(Vc1)
 let ti = iy/(1 - iy)
 let t = (tv*ti - 1)/(tv + ti + 2)
 let ph = 180/pi*cph(t)
 meas ac cugf1 when vm(t)=1 fall=last
 meas ac cph1 find ph at=cugf1
 let cm_pm1_deg = 180 + cph1
-if cm_pm1_deg gt 180
+while cm_pm1_deg gt 180
   let cm_pm1_deg = cm_pm1_deg - 360
+end
+while cm_pm1_deg le -180
+  let cm_pm1_deg = cm_pm1_deg + 360
 end
 let cm_ugf1_mhz = cugf1/1e6
 print cm_pm1_deg cm_ugf1_mhz
@@ -206,20 +238,25 @@ print cm_pm1_deg cm_ugf1_mhz
 * COMMON-MODE LOOP OF INT2
 alter @Vc2[acmag] = 1
 ac dec 20 100 10G
+set vdrive = $curplot
 alter @Vc2[acmag] = 0
 alter @Ic2[acmag] = 1
 ac dec 20 100 10G
+set idrive = $curplot
 alter @Ic2[acmag] = 0
-let tv = -ac7.v(CMO2)/ac7.v(CMI2)
-let iy = ac8.i(Vc2)
+let tv = -{$vdrive}.v(CMO2)/{$vdrive}.v(CMI2)
+let iy = {$idrive}.i(Vc2)
 let ti = iy/(1 - iy)
 let t = (tv*ti - 1)/(tv + ti + 2)
 let ph = 180/pi*cph(t)
 meas ac cugf2 when vm(t)=1 fall=last
 meas ac cph2 find ph at=cugf2
 let cm_pm2_deg = 180 + cph2
-if cm_pm2_deg gt 180
+while cm_pm2_deg gt 180
   let cm_pm2_deg = cm_pm2_deg - 360
+end
+while cm_pm2_deg le -180
+  let cm_pm2_deg = cm_pm2_deg + 360
 end
 let cm_ugf2_mhz = cugf2/1e6
 print cm_pm2_deg cm_ugf2_mhz
