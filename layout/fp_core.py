@@ -136,7 +136,12 @@ BLOCK_GAP = 2000
 # Wide switch fingers keep the extracted device count down, and leave the slots
 # short, so each switch slot keeps two spare columns for the bridges.
 SWITCH_SPARE = 2
-LEFT_TRUNKS = ("EN", "INP", "INN")   # the others sit right of the switch block
+LEFT_TRUNKS = ("EN", "INP", "INN")
+# INT2's virtual grounds sit nearest the switch block, and VCM stands between
+# them and INT1's. Coupling between the virtual grounds costs INT2's loop
+# phase margin at ss_cold, so these trunks are spread wider than the columns.
+RIGHT_TRUNKS = ("G2P", "G2N", "VCM", "G1P", "G1N")
+RIGHT_PITCH = 1500
 
 # Packed tracks go to the comparator's nets first, nearest the paired group,
 # then to the steering logic, and to the other trunk nets last.
@@ -400,7 +405,7 @@ def draw(out):
     art = Drawing()
     centre, switch, width = frame()
     trunks = {"VSS": -1500, "VDD": -3000} | {net: -4000 - i * 600 for i, net in enumerate(LEFT_TRUNKS)}
-    trunks |= {net: width + 1500 + i * 600 for i, net in enumerate(n for n in SHARED if n not in LEFT_TRUNKS)}
+    trunks |= {net: width + 1500 + i * RIGHT_PITCH for i, net in enumerate(RIGHT_TRUNKS)}
     plans = [plan(index, centre, switch, width, trunks) for index in range(4)]
 
     # SLICE FRAME

@@ -13,7 +13,7 @@ The four slices are stacked 0.5 um apart, all in the same orientation. Each slic
 
 Every device is drawn by one function: fingers of at most 8 um, the gate bar and its contacts on the channel side, and the source and drain straps on met1 beyond the far edge of the diffusion. A terminal on a supply joins the rail directly. Every other terminal has its own met2 column, which rises into the channel to a met1 track. A net with pins in both rows has an NMOS-side track, a PMOS-side track and a met2 bridge between them in its own block. Tracks are packed first-fit, the comparator's nets nearest its paired groups, and the two sides of the SR latch (held, held_b) are never put on neighbouring tracks.
 
-Trunks on met2 run the full height: VSS, VDD, EN, INP and INN on the left, and VCM, G1P, G1N, G2P and G2N right of the switch block, so that the virtual-ground lines never cross a comparator.
+Trunks on met2 run the full height: VSS, VDD, EN, INP and INN on the left, and G2P, G2N, VCM, G1P and G1N right of the switch block, so that the virtual-ground lines never cross a comparator. The right-hand trunks sit 1.5 um apart, with VCM between the two integrators' pairs, because the coupling between the virtual grounds costs INT2's phase margin (`doc/failures/fp_int2-drawn-load-phase-margin.md`).
 
 ## Matching
 
@@ -80,9 +80,9 @@ LVS refuses ideal elements, so the wire estimates do not sit inside fp_core, fp_
 | Estimate | Used by |
 |---|---|
 | fp_comparator_wires: reset 2 fF, tail, xp, xn 3 fF, outp, outn 2 fF | phases and the schematic slice bench `benches/comparator.sp` |
-| fp_fbswitch_wires: straightn, crossn, parkn, straightp, crossp, parkp 3 fF | stability, int2step, phases, `benches/comparator.sp` |
+| fp_fbswitch_wires: straightn, crossn, parkn, straightp, crossp, parkp 3 fF | int2step, phases, `benches/comparator.sp` |
 
-The stability bench adds its own 20 fF on each virtual ground for the bus past the four slices.
+The stability bench loads the integrators with the extracted core and carries none of these estimates.
 
 These benches instantiate the schematic slices directly, so each carries one wire line per slice, attached by hierarchical name (`Xcmp.reset`).
 
