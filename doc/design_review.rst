@@ -6,7 +6,8 @@ the plan. Each finding below was worked as a concrete case and fixed in the plan
 the first circuit was drawn. A second reading of the plan added cases R2-1 to R2-4, a
 reading of the first circuit's netlists and benches added R3-1 to R3-9, and a reading of
 the landed design with its model, drawn core and benches added R4-1 to R4-15, and a reading
-of the in-band NTF zero added R5-1 to R5-6. The last column
+of the in-band NTF zero added R5-1 to R5-6, and a reading of the stability bench against the
+drawn core added R6-1. The last column
 names the bench or run that covers the finding, or says that it has not run yet and which
 part will cover it.
 
@@ -157,7 +158,8 @@ part will cover it.
      - blocker
      - fp_ota rebuilt around a 200 x 0.35 um pair on a 600 uA tail, and a 78 fF Cz across
        each Rz against the pole that Rz makes with the virtual-ground capacitance. The loop
-       now crosses over at 259 to 373 MHz, and the share at 3 ns is 91.1% at ss_hot and 93
+       crossed over at 259 to 373 MHz with schematic slices as its load (207 to 292 MHz with
+       the extracted core, R6-1), and the share at 3 ns is 91.1% at ss_hot and 93
        to 94% at the other corners (second attempt, with C2 centred for RC 0.9).
      - project row ``int2_step_share`` (``int2step`` bench); ``stability``; ``make sine``
    * - R3-2
@@ -291,9 +293,9 @@ part will cover it.
    * - R4-7
      - The stability and start-up benches held VCM with an ideal source.
      - minor
-     - Both benches take VCM from fp_refdiv on the reference pair. Every margin holds (INT2
-       61.0 deg and its common mode 74.5 deg at ss_cold) and start-up settles in 176 ns at
-       ss_cold.
+     - Both benches take VCM from fp_refdiv on the reference pair. Every margin held on the
+       schematic slices (INT2 61.0 deg and its common mode 74.5 deg at ss_cold; see R6-1 for
+       the drawn load) and start-up settles in 176 ns at ss_cold.
      - ``stability``, ``startup`` (``signoff sim``, commit b6e632a)
    * - R4-8
      - The decks picked worsts in ``.control`` code that no test exercised.
@@ -389,8 +391,8 @@ part will cover it.
      - Centring C1 and C2 for RC 0.95 raises the coefficients at the low-RC corners, where the
        loop was closest to instability.
      - major
-     - The stability and INT2 step rows rerun at the new C2 (61.1 deg at ss_cold, 90.9% at
-       ss_hot). The model gives 68.33 and 70.06 dB clean at the two cold crossings (fast with low
+     - The stability and INT2 step rows rerun at the new C2 (61.1 deg at ss_cold with the
+       schematic slices as INT2's load, 90.9% at ss_hot). The model gives 68.33 and 70.06 dB clean at the two cold crossings (fast with low
        R and C, slow with high R and C), against 65.5 dB at the first with the capacitors at 0.9
        and the resonator.
      - ``stability``, ``int2step``; ``make model-corners``
@@ -409,3 +411,9 @@ part will cover it.
      - The resonator is res_high_po (commit f9a323c). The failing decks rerun with it printed no
        overflow (``doc/failures/resonator-xhigh_po-overflow.md``).
      - ``density_error``, ``testmode_count`` in the sign-off
+   * - R6-1
+     - INT2's margin was judged on schematic slices and 20 fF a node. The extracted core and
+       fp_resonator give 59.53 deg at ss_cold.
+     - minor
+     - Trunks spread (59.72 deg). Unmet after three attempts.
+     - ``stability``, ``int2_phase_margin_drawn_load``

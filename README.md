@@ -44,9 +44,10 @@ samples where the row has them.
 | Test-mode count, d_cosim logic | 60 to 68 | 66 (64 to 66) | every corner, 2 samples | clean-clone `.ci/run`, commit e8c29ad, extracted core with fingers merged |
 | Window overlap at the switch gates | at most 0 ps | 0 ps | every corner | `signoff sim`, commit 56a8ed6 |
 | Longest window gap | at most 10% of a window | 3.53% at ss_hot | every corner | `signoff sim`, commit 56a8ed6 |
-| INT1 differential phase margin | at least 60 deg | 77.3 deg at ss_cold | every corner | `signoff sim`, commit b6e632a |
-| INT2 differential phase margin | at least 60 deg | 61.0 deg at ss_cold | every corner | `signoff sim`, commit b6e632a |
-| INT1, INT2 common-mode phase margin | at least 45 deg | 92.7 and 74.5 deg at ss_cold | every corner | `signoff sim`, commit b6e632a |
+| INT1 differential phase margin | at least 60 deg | 79.33 deg at ss_cold | every corner | `signoff sim`, commit 0e4e273, extracted core |
+| INT2 differential phase margin | at least 60 deg | 59.72 deg at ss_cold, missed | every corner | `signoff sim`, commit 0e4e273, extracted core |
+| Same, project row on the drawn load | at least 60 deg | 59.72 deg at ss_cold, missed | every corner | same run |
+| INT1, INT2 common-mode phase margin | at least 45 deg | 90.82 and 74.11 deg at ss_cold | every corner | `signoff sim`, commit 0e4e273, extracted core |
 | Bias start-up from zero current | at most 500 ns | 176 ns at ss_cold | every corner | `signoff sim`, commit b6e632a |
 | Test-gate on-resistance, worse of the two gates (project row) | at most 100 Ohm | 85.4 Ohm at ss_hot | every corner | `signoff sim`, commit 56a8ed6 |
 | INT2 step share at 3 ns (project row) | at least 90% | 91.1% at ss_hot | every corner | `signoff sim`, commit 56a8ed6 |
@@ -68,7 +69,11 @@ the row's figure. A bias that did not start, an undecided comparator or a slice 
 missing or comes after its clock falls gives a failing figure, and a value that was not printed or
 is not a number makes the script exit non-zero. The stability and start-up decks take VCM from
 fp_refdiv on the reference pair, as the int2step deck does, so the common-mode loops see its
-5 kOhm and 2 pF, and in start-up the divider comes on with EN.
+5 kOhm and 2 pF, and in start-up the divider comes on with EN. The stability deck loads the
+integrators as fp_top does, with the extracted core, the four sets of legs and fp_resonator,
+every comparator clock low and each latch holding Q low, so that path 0 is steered straight.
+INT2's margin there is 59.72 deg at ss_cold, short of its row
+(`doc/failures/fp_int2-drawn-load-phase-margin.md`).
 
 The test logic has two Icarus benches of its own (`make logic`). The counting bench drives DOUT
 with counts inside, on the edges of and outside 64 ± 4, drops TEST and raises it again at several
@@ -270,8 +275,8 @@ had taken 211.1 core-minutes at commit fe2fa94.
   virtual-ground end, straight, crossed or parked at VCM, so no resistor end floats.
 - INT1 runs its own OTA, fp_ota1. INT2's fp_ota was rebuilt for the half-period direct path: a
   200 x 0.35 um lvt pair on a 600 uA tail, and a 78 fF cap across each Rz against the pole that
-  Rz makes with the virtual-ground capacitance. Its loop crosses over at 259 to 373 MHz, and it
-  draws 1.30 mA at tt (`doc/failures/fp_ota-int2-slow-direct-path.md`).
+  Rz makes with the virtual-ground capacitance. With the extracted core and fp_resonator on it,
+  its loop crosses over at 207 to 292 MHz, and it draws 1.30 mA at tt (`doc/failures/fp_ota-int2-slow-direct-path.md`).
 - The comparator clocks pass a delay chain that stands for the window chain, so each leads its
   window by close to half a period at every corner (`doc/failures/fp_phases-clock-lead.md`). The
   retiming latches and the counter are cleared by EN.

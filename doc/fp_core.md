@@ -38,16 +38,16 @@ A first drawing routed these nets like any other, and every comparator decided +
 
 ## Sign-off
 
-From `signoff run signoff/core.toml -j 3` on the wide-finger drawing (commit after 00c98b7 on the xcore line, see the git log):
+From `signoff run signoff/core.toml -j 2` at commit 0e4e273, with the right-hand trunks spread:
 
 | Check | Result |
 |---|---|
 | DRC, KLayout deck and Magic full rules | no violation |
-| LVS | 372 devices and 38 ports match |
-| Extraction, capacitance only | 2685 fF of wiring, 660 transistors (fingers) |
-| Area | 21521 um² |
+| LVS | match, 402 devices in netgen's count and 38 ports |
+| Extraction, capacitance only | 2667 fF of wiring, 660 transistors (fingers) |
+| Area | 22059 um² |
 | core_delay at ss_hot, extracted, worst of four | 2.432 ns (limit 2.5 ns) |
-| Planted fault core_centroid_wrong_side | caught by LVS |
+| Planted faults core_centroid_wrong_side and core_comparator_inputs_swapped | caught by LVS and by core_delay |
 
 The core bench (`benches/core.sp`) drives each comparator clock through the phase generator's last two stages and each window through its EN gate and driver. The four comparators decide in turn, one master period apart, on a 1 mV input behind 300 Ohm that changes sign every four periods. Each comparator is loaded by its own switch slice, its fp_dacres legs and 35 fF at Q, and the virtual grounds are held at 0.6 V through 200 Ohm. The delay of each comparator is the later of its Q and QB edges after opposite decisions. The four delays agree within 0.5 ps.
 
@@ -60,7 +60,7 @@ The same bench outside the sign-off, extracted, at the other corners of the conf
 
 The slow ff_hot decisions come from a memory of the last bit, and the wide-finger drawing misses all eight decisions of the core bench there. The offset bench (`benches/offset.sp`, a bisection to 0.05 mV of each slice's trip point after a 0 and after a 1) puts all four slices of the wide-finger drawing at 0.80 mV of offset and 0.63 mV of memory at ff_hot, extracted and without mismatch, so they trip at +1.43 mV after a 0. The first drawing gave 0.075 mV and no memory at tt on the same bench. For the first drawing: Ramp runs of the ff_hot netlist (comparator 0 clocked every period, differential input moving about 0.4 mV a period) put the trip point between +1.19 and +1.61 mV after low decisions and between -0.65 and -0.99 mV after high ones, so 1 mV after the opposite bit is too little there. Its cause is not fully found (`doc/failures/fp_core-layout-ff-offset.md`), and it is listed in `signoff/pending` as core-offset. It is small against the pair's own offset sigma (5.3 mV), which the loop shapes, but the bench needs it below 1 mV at every corner.
 
-Extracted wiring of the comparator nets, ss_hot netlist of the same run:
+Extracted wiring of the comparator nets, ss_hot netlist of the wide-finger drawing's first sign-off run (the trunk change left every slice as it was):
 
 | Net | fF | Net | fF |
 |---|---|---|---|
