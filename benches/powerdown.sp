@@ -22,7 +22,8 @@ powerdown: supply current with EN low and the clock running
 * INPUT PATH
 * With EN low the input still sees Rin, INT1's reset gates and fp_ota1's
 * common-mode sense string, and behind them R2, INT2's reset gates and fp_ota's
-* string. The pin currents are read over the same window as the supply.
+* string, with fp_resonator's strips from INT1's virtual grounds to INT2's
+* outputs beside them. The pin currents are read over the same window as the supply.
 .meas tran iinp_avg avg i(Vinp) from=1.0u to=1.5u
 .meas tran iinn_avg avg i(Vinn) from=1.0u to=1.5u
 .meas tran vin_diff avg par('v(INP)-v(INN)') from=1.0u to=1.5u

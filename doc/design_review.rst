@@ -283,12 +283,13 @@ part will cover it.
        at 1e-4 has finished yet.
      - ``make sine``; ``sine-after-fix`` in ``signoff/pending``
    * - R4-6
-     - With EN low about 199 nA flows from the input source through Rin, the reset gates and
-       the common-mode sense strings.
+     - With EN low a current flows from the input source through Rin, the reset gates and
+       the common-mode sense strings, and with fp_resonator through its strips as well (433 nA
+       at tt).
      - minor
      - The path is kept. The powerdown bench reads both input sources and prints the
-       differential power-down input resistance: 1.51, 1.22 and 1.39 MOhm at tt, ss_cold and
-       ff_hot (extracted core), given in the README.
+       differential power-down input resistance: 0.69, 0.56 and 0.64 MOhm at tt, ss_cold and
+       ff_hot (extracted core, commit 0e4e273), given in the README.
      - powerdown bench (``rin_pd_mohm``), run by hand at tt, ss_cold and ff_hot
    * - R4-7
      - The stability and start-up benches held VCM with an ideal source.

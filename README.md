@@ -90,19 +90,20 @@ sky130_fd_sc_hd ff_100C_1v95 Liberty after a plain synthesis (`make logic-leakag
 
 With EN low the input pins still load the source. Its current flows through Rin, INT1's reset
 gates and fp_ota1's common-mode sense string, and on through R2, INT2's reset gates and fp_ota's
-string. The powerdown bench reads the input sources over the same 1.0 to 1.5 us as the supply, at
+string, and fp_resonator's 2.2 MOhm strips join INT1's virtual grounds to INT2's outputs beside
+them. The powerdown bench reads the input sources over the same 1.0 to 1.5 us as the supply, at
 +0.5 of full scale (0.3 V differential, 50 ohm a pin). `signoff sim ... powerdown` at
-commit a80f283, extracted core with fingers merged:
+commit 0e4e273, extracted core with fingers merged:
 
 | Corner | Current out of INP | Current into INN | Power-down input resistance, differential |
 |---|---|---|---|
-| tt | 198.7 nA | 198.8 nA | 1.51 MOhm |
-| ss_cold | 245.0 nA | 245.0 nA | 1.22 MOhm |
-| ff_hot | 194.4 nA | 237.0 nA | 1.39 MOhm |
+| tt | 433.3 nA | 433.3 nA | 0.69 MOhm |
+| ss_cold | 532.8 nA | 532.8 nA | 0.56 MOhm |
+| ff_hot | 449.7 nA | 492.2 nA | 0.64 MOhm |
 
 At ff_hot about 43 nA of junction leakage flows out of the pins into both sources on top of the
-differential current. We keep the path: the input amplifier sees at least 1.2 MOhm, which is
-about thirty times the 40 kOhm differential (Rin, 20 kOhm a side) that it drives when the part
+differential current. We keep the path: the input amplifier sees at least 0.56 MOhm, which is
+about fourteen times the 40 kOhm differential (Rin, 20 kOhm a side) that it drives when the part
 is awake.
 
 The drawn core passes DRC (KLayout deck and Magic's full rules), matches LVS (372 devices, 38
@@ -289,9 +290,9 @@ had taken 211.1 core-minutes at commit fe2fa94.
 | INP, INN | in | differential input, common mode 0.6 V, full scale ±0.6 V |
 | VREFP, VREFN | in | reference pair, 0.9 V and 0.3 V |
 | CLK | in | 128 MHz master clock |
-| EN | in | high to run; low stops the clock at its first gate and leaves no static current path |
+| EN | in | high to run; low stops the clock at its first gate and leaves no static current path from VDD or the reference pins (the input pins keep the power-down input resistance given above) |
 | TEST | in | test mode: shorts the pin side of Rin to VCM |
-| D0..D3 | out | path bits, 32 MHz each |
+| D0..D3 | out | path bits, 32 MHz each: the comparators' Q nodes, unbuffered. The documented figures hold with 20 fF on each pin, as the whole-circuit benches load them (the comparator delay row is taken with 35 fF at Q). A load adds directly to the comparator's clock-to-output delay, so a heavier one needs a buffer |
 | DOUT | out | interleaved bitstream, 128 MHz, steady at the rising master edge |
 | GCLK | out | gated master clock, which runs the test logic |
 | TCOUNT[7:0], TPASS, TDONE | out | test count, verdict and done, from `rtl/fp_testmode.sv` |

@@ -12,7 +12,7 @@ The loop's coefficients follow the product of R and C, which the kit moves from 
 | Segments | the kit's model puts half of each segment's capacitance at each of its ends | a distributed line, so the lag at the zero is simulated rather than estimated |
 | Wire estimate | 6 fF at each of INT2's outputs | about 150 um of metal 2 to INT1 |
 
-The resistor has no path to a supply, so it adds nothing with EN low. The first resonator was res_xhigh_po, with a sixth of the capacitance, but the kit's model of it overflowed in the operating point of some whole-circuit runs (`doc/failures/resonator-xhigh_po-overflow.md`). The sines and overload runs below were made with it.
+The resistor has no path to a supply, so it draws no supply current with EN low. It does stand between the input pins then, in a path from one of INT1's virtual grounds through INT2's outputs to the other, and it sets much of the power-down input resistance that the README gives. The first resonator was res_xhigh_po, with a sixth of the capacitance, but the kit's model of it overflowed in the operating point of some whole-circuit runs (`doc/failures/resonator-xhigh_po-overflow.md`). The sines and overload runs below were made with it.
 
 ## Block figures
 
